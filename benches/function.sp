@@ -44,21 +44,21 @@ set wr_vecnames
 set wr_singlescale
 
 * xstart is the start-up device of lna_bias and xref its reference device
-save v(vdd) i(vsup) i(vtia) i(vlp) i(vln) v(src)
+save v(vdd) i(vsup) i(vtia) i(vlp) i(vln) v(src) v(xdut.xcore.ip) v(xdut.xcore.in)
 save @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xref.msky130_fd_pr__nfet_01v8[id]
 tran 1n 20.04u 0 20n
 let i_startup = @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[id]
 let i_reference = @m.xdut.xbias.xref.msky130_fd_pr__nfet_01v8[id]
-wrdata function_ramp v(vdd) i(vsup) i(vtia) i(vlp) i(vln) v(src) i_startup i_reference
+wrdata function_ramp v(vdd) i(vsup) i(vtia) i(vlp) i(vln) v(src) v(xdut.xcore.ip) v(xdut.xcore.in) i_startup i_reference
 
 * reset drops the save list
 alterparam held = 1
 reset
-save v(vdd) i(vsup)
+save v(vdd) i(vsup) v(xdut.xcore.ip) v(xdut.xcore.in)
 save @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xref.msky130_fd_pr__nfet_01v8[id]
 tran 1n 20u 0 20n uic
 let i_startup = @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[id]
 let i_reference = @m.xdut.xbias.xref.msky130_fd_pr__nfet_01v8[id]
-wrdata function_held v(vdd) i(vsup) i_startup i_reference
+wrdata function_held v(vdd) i(vsup) v(xdut.xcore.ip) v(xdut.xcore.in) i_startup i_reference
 .endc
 .end

@@ -8,11 +8,15 @@ Vsup vdd 0 {vdd}
 Rsup vdd vdd_ip 1
 
 * SOURCE
-* The tone rises under a raised cosine over four periods. A hard start would charge the DC block,
-* and its 10 ns decay would leak into the second harmonic.
-.param tone_dbm = -40
+* One run at each level. The levels must lie where the second harmonic rises as a square law.
+.param level_low = -40 level_mid = -34 level_high = -28
+.param tone_run = 1
+.param tone_dbm = {tone_run == 1 ? level_low : (tone_run == 2 ? level_mid : level_high)}
 .param tone_hz = 729e6
 .param tone_amplitude = {sqrt(8*50*1e-3*pow(10, tone_dbm/10))}
+
+* The tone rises under a raised cosine over four periods. A hard start would charge the DC block,
+* and its 10 ns decay would leak into the second harmonic.
 .param tone_ramp = {4/tone_hz}
 Bsrc src 0 v = {tone_amplitude}*sin(2*pi*{tone_hz}*time)*(time < {tone_ramp} ? 0.5 - 0.5*cos(pi*time/{tone_ramp}) : 1)
 Rsrc src blk 50
@@ -38,7 +42,13 @@ tran 2.6791838134e-12 33e-9 0 2.6791838134e-12
 wrdata iip2_low v(src) i(vlp) i(vln)
 
 * reset drops the save list
-alterparam tone_dbm = -34
+alterparam tone_run = 2
+reset
+save v(src) i(vlp) i(vln)
+tran 2.6791838134e-12 33e-9 0 2.6791838134e-12
+wrdata iip2_mid v(src) i(vlp) i(vln)
+
+alterparam tone_run = 3
 reset
 save v(src) i(vlp) i(vln)
 tran 2.6791838134e-12 33e-9 0 2.6791838134e-12

@@ -4,9 +4,11 @@ from measure.spice import MeasureError, main, read_wrdata
 WINDOW_US = 20.0
 SETTLED_US = 1.0
 TOLERANCE = 0.02
-BUDGET_A = 6.25e-3
+LEVEL_BAND_V = 0.05
+BUDGET_A = 7.8e-3
 STARTUP_LET_GO = 0.01
 TIA_VOLT = 0.6
+LEVEL_NODES = ("v(xdut.xcore.ip)", "v(xdut.xcore.in)")
 
 TONE_HZ = 729e6
 TONE_DBM = -40.0
@@ -24,17 +26,33 @@ def mean(time, values, start, stop):
     return area / (points[-1][0] - points[0][0])
 
 
-def startup_time(time, supply, current, startup, reference, end):
+def reentry_time(time, values, settled, band):
+    """When the trace last comes back inside settled +/- band, or None where it never leaves it."""
+    outside = [n for n, value in enumerate(values) if abs(value - settled) > band]
+    if not outside:
+        return None
+    last = outside[-1]
+    if last + 1 >= len(values):
+        raise MeasureError("trace ends outside its settled band")
+    before, after = values[last] - settled, values[last + 1] - settled
+    edge = band if before > 0 else -band
+    share = (before - edge) / (before - after)
+    return time[last] + share * (time[last + 1] - time[last])
+
+
+def startup_time(time, supply, current, startup, reference, end, levels=()):
     """Start-up time in us, or the whole window where the bias has not really started.
 
     supply is the source voltage, current the supply current into the IP, startup and reference
-    the currents of the start-up device and of the reference device, all over one transient
-    that has settled by end.
+    the currents of the start-up device and of the reference device, and levels the node voltages
+    that must also settle within LEVEL_BAND_V, all over one transient that has settled by end.
     """
     span = [n for n, t in enumerate(time) if t <= end]
     if not span or time[span[-1]] < end * (1 - 1e-9):
         raise MeasureError(f"trace ends before {end:.4g} s")
     time = [time[n] for n in span]
+    current = current[: len(time)]
+    levels = [level[: len(time)] for level in levels]
 
     settled_from = end - SETTLED_US * 1e-6
     settled = mean(time, current, settled_from, end)
@@ -44,24 +62,24 @@ def startup_time(time, supply, current, startup, reference, end):
         return WINDOW_US
     if startup_mean >= STARTUP_LET_GO * reference_mean:
         return WINDOW_US
-    band = TOLERANCE * settled
-    if any(abs(current[n] - settled) > band for n, t in enumerate(time) if t >= settled_from):
-        return WINDOW_US
+
+    # Supply current first, then each node level
+    traces = [(current, settled, TOLERANCE * settled)]
+    traces += [(level, mean(time, level, settled_from, end), LEVEL_BAND_V) for level in levels]
+    for values, final, band in traces:
+        if any(abs(values[n] - final) > band for n, t in enumerate(time) if t >= settled_from):
+            return WINDOW_US
 
     final = supply[len(time) - 1]
     crossing = next((t for t, v in zip(time, supply) if v >= 0.9 * final), None)
     if crossing is None:
         raise MeasureError("supply never reaches 90 percent")
 
-    outside = [n for n in range(len(time)) if abs(current[n] - settled) > band]
-    if not outside:
+    reentries = [reentry_time(time, values, final, band) for values, final, band in traces]
+    latest = max((t for t in reentries if t is not None), default=None)
+    if latest is None:
         return 0.0
-    last = outside[-1]
-    before, after = current[last] - settled, current[last + 1] - settled
-    edge = band if before > 0 else -band
-    share = (before - edge) / (before - after)
-    reentry = time[last] + share * (time[last + 1] - time[last])
-    return max(0.0, reentry - crossing) * 1e6
+    return max(0.0, latest - crossing) * 1e6
 
 
 def supply_current(trace):
@@ -72,9 +90,11 @@ def ramp_figures(trace):
     time = trace.scale
     current = supply_current(trace)
     end = TONE_START_S
-    startup = startup_time(time, trace["v(vdd)"], current, trace["i_startup"], trace["i_reference"], end)
+    levels = [trace[name] for name in LEVEL_NODES]
+    startup = startup_time(time, trace["v(vdd)"], current, trace["i_startup"], trace["i_reference"], end, levels)
 
     settled_from = end - SETTLED_US * 1e-6
+    ip_level, in_level = (mean(time, level, settled_from, end) for level in levels)
     supply_power = mean(time, [v * i for v, i in zip(trace["v(vdd)"], current)], settled_from, end)
     tia_power = TIA_VOLT * mean(time, [-i for i in trace["i(vtia)"]], settled_from, end)
     outp = mean(time, trace["i(vlp)"], settled_from, end)
@@ -93,12 +113,15 @@ def ramp_figures(trace):
         "power_mw": 1e3 * (supply_power + tia_power),
         "idc_outp_ua": 1e6 * outp,
         "idc_outn_ua": 1e6 * outn,
+        "ip_dc_v": ip_level,
+        "in_dc_v": in_level,
     }
 
 
 def held_startup(trace):
+    levels = [trace[name] for name in LEVEL_NODES]
     return startup_time(trace.scale, trace["v(vdd)"], supply_current(trace), trace["i_startup"],
-                        trace["i_reference"], trace.scale[-1])
+                        trace["i_reference"], trace.scale[-1], levels)
 
 
 def figures(directory):

@@ -7,9 +7,11 @@ TONE_HZ = 729e6
 SKIP_PERIODS = 8
 PERIODS = 16
 POINTS_PER_PERIOD = 512
-LEVELS_DBM = {"iip2_low": -40.0, "iip2_high": -34.0}
+LEVELS_DBM = {"iip2_low": -40.0, "iip2_mid": -34.0, "iip2_high": -28.0}
 LEVEL_TOLERANCE_DB = 0.1
 HIGHER_ORDER_LIMIT_DB = 1.0
+SQUARE_LAW_DB = 12.0
+SQUARE_LAW_TOLERANCE_DB = 1.0
 
 
 def tone(trace):
@@ -61,14 +63,51 @@ def intercept_dbm(tones):
     return 10 * math.log10((abs(g1) / abs(g2)) ** 2 / (8 * SOURCE_OHM) / 1e-3)
 
 
-def figures(directory):
+def hd2_slope_db(smaller, larger):
+    """Rise of the output second harmonic per 6 dB of source level between two tones."""
+    (v_a, _, second_a), (v_b, _, second_b) = smaller, larger
+    if second_a == 0 or second_b == 0:
+        raise MeasureError("no second harmonic in the output")
+    step_db = 20 * math.log10(abs(v_b) / abs(v_a))
+    if step_db < 1.0:
+        raise MeasureError("neighbouring tones are too close in size")
+    return 20 * math.log10(abs(second_b) / abs(second_a)) * 6.0 / step_db
+
+
+def window(tones):
+    """Intercept from the lower two of three tones, refused unless HD2 rises as a square law."""
+    if len(tones) != 3:
+        raise MeasureError(f"{len(tones)} tones, three needed")
+    tones = sorted(tones, key=lambda tone: abs(tone[0]))
+    pairs = [tones[0:2], tones[1:3]]
+    slopes = [hd2_slope_db(*pair) for pair in pairs]
+    g2 = [abs(fit(pair)[1]) for pair in pairs]
+
+    shown = ", ".join(f"{slope:.2f}" for slope in slopes)
+    if any(abs(slope - SQUARE_LAW_DB) > SQUARE_LAW_TOLERANCE_DB for slope in slopes):
+        raise MeasureError(f"HD2 rises {shown} dB per 6 dB, not {SQUARE_LAW_DB:g} +/- "
+                           f"{SQUARE_LAW_TOLERANCE_DB:g}, so the tones are outside the square-law window")
+    return {
+        "iip2_dbm": intercept_dbm(pairs[0]),
+        "hd2_slope_low_db": slopes[0],
+        "hd2_slope_high_db": slopes[1],
+        "g2_low_ma_v2": 1e3 * g2[0],
+        "g2_high_ma_v2": 1e3 * g2[1],
+    }
+
+
+def read_tones(directory, levels=LEVELS_DBM):
     tones = []
-    for name, level in LEVELS_DBM.items():
+    for name, level in levels.items():
         source, fundamental, second = tone(read_wrdata(directory / name))
         if abs(dbm(abs(source)) - level) > LEVEL_TOLERANCE_DB:
             raise MeasureError(f"{name}: source at {dbm(abs(source)):.2f} dBm, {level} dBm expected")
         tones.append((source, fundamental, second))
-    return {"iip2_dbm": intercept_dbm(tones)}
+    return tones
+
+
+def figures(directory):
+    return window(read_tones(directory))
 
 
 if __name__ == "__main__":

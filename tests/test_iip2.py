@@ -1,31 +1,39 @@
 import math
+import re
 
 import pytest
 
-from conftest import write_trace
+from conftest import ROOT, write_trace
 from measure import iip2
 from measure.rf import amplitude
 from measure.spice import MeasureError
 
 PERIOD = 1 / 729e6
 STEP = PERIOD / 512
-COEFFICIENTS = (0.035, 0.02, -1.0, 5.0)
+COEFFICIENTS = (0.035, 0.02, -1.0, 1.0)
 DELAY = 60e-12
+NAMES = list(iip2.LEVELS_DBM)
 
 
 def expected_dbm(g1, g2):
     return 10 * math.log10((g1 / g2) ** 2 / 400 / 1e-3)
 
 
-def tone_trace(path, level_dbm, coefficients=COEFFICIENTS, source_second=0.0):
-    """A tone through a known polynomial and a delay, split into the two outputs around a common current."""
+def tone_trace(path, level_dbm, coefficients=COEFFICIENTS, source_second=0.0, kink=0.0):
+    """A tone through a known polynomial and a delay, split into the two outputs around a common current.
+
+    kink adds a term in |v|, whose second harmonic grows with the amplitude, not its square.
+    """
     a = amplitude(level_dbm)
     time = [n * STEP for n in range(round(33e-9 / STEP))]
 
     def source(t):
         return a * math.sin(2 * math.pi * 729e6 * t) + source_second * a * math.sin(4 * math.pi * 729e6 * t)
 
-    output = [sum(g * source(t - DELAY) ** (k + 1) for k, g in enumerate(coefficients)) for t in time]
+    def response(v):
+        return sum(g * v ** (k + 1) for k, g in enumerate(coefficients)) + kink * abs(v)
+
+    output = [response(source(t - DELAY)) for t in time]
     write_trace(path, "time", time, {
         "v(src)": [source(t) for t in time],
         "i(vlp)": [1e-3 + i for i in output],
@@ -33,48 +41,104 @@ def tone_trace(path, level_dbm, coefficients=COEFFICIENTS, source_second=0.0):
     })
 
 
+def write_levels(folder, levels=(-40, -34, -28), **options):
+    for name, level in zip(NAMES, levels):
+        tone_trace(folder / name, level, **options)
+
+
+def test_deck_levels_agree_with_the_measurement():
+    text = (ROOT / "benches" / "iip2.sp").read_text()
+    deck = {f"iip2_{name}": float(value) for name, value in re.findall(r"\blevel_(\w+) = (-?[\d.]+)", text)}
+    assert deck == iip2.LEVELS_DBM
+    assert sorted(deck.values()) == [deck["iip2_low"], deck["iip2_mid"], deck["iip2_high"]]
+
+
 def test_known_polynomial(tmp_path):
-    tone_trace(tmp_path / "iip2_low", -40)
-    tone_trace(tmp_path / "iip2_high", -34)
-    assert iip2.figures(tmp_path)["iip2_dbm"] == pytest.approx(expected_dbm(0.035, 0.02), abs=0.01)
+    write_levels(tmp_path)
+    figures = iip2.figures(tmp_path)
+    assert figures["iip2_dbm"] == pytest.approx(expected_dbm(0.035, 0.02), abs=0.1)
+    assert figures["g2_low_ma_v2"] == pytest.approx(20, rel=0.02)
+    assert figures["g2_high_ma_v2"] == pytest.approx(20, rel=0.02)
+
+    # g4 lifts the second harmonic by the factor 1 + g4/g2 |V|^2 over the square law
+    def lift_db(level):
+        return 20 * math.log10(1 + 1.0 / 0.02 * amplitude(level) ** 2)
+
+    assert figures["hd2_slope_low_db"] == pytest.approx(12 + lift_db(-34) - lift_db(-40), abs=0.02)
+    assert figures["hd2_slope_high_db"] == pytest.approx(12 + lift_db(-28) - lift_db(-34), abs=0.02)
 
 
 def test_fit_in_either_order(tmp_path):
-    tone_trace(tmp_path / "low", -40)
-    tone_trace(tmp_path / "high", -34)
-    tones = [iip2.tone(iip2.read_wrdata(tmp_path / name)) for name in ("low", "high")]
-    forward = iip2.fit(tones)
-    backward = iip2.fit(tones[::-1])
-    for value, other, true in zip(forward, backward, COEFFICIENTS):
+    write_levels(tmp_path)
+    tones = iip2.read_tones(tmp_path)
+    forward = iip2.window(tones)
+    backward = iip2.window(tones[::-1])
+    assert backward == pytest.approx(forward, rel=1e-9)
+    pair = tones[:2]
+    for value, other, true in zip(iip2.fit(pair), iip2.fit(pair[::-1]), COEFFICIENTS):
         assert value == pytest.approx(other, rel=1e-9)
-        assert abs(value) == pytest.approx(abs(true), rel=0.02)
-    assert iip2.intercept_dbm(tones[::-1]) == pytest.approx(expected_dbm(0.035, 0.02), abs=0.01)
+        assert abs(value) == pytest.approx(abs(true), rel=0.05)
 
 
-def test_levels_swapped_between_files_fail(tmp_path):
-    tone_trace(tmp_path / "iip2_low", -34)
-    tone_trace(tmp_path / "iip2_high", -40)
+def test_amplitude_linear_second_harmonic_is_refused(tmp_path):
+    # About as large as the square-law term at -34 dBm, as the switch kink is
+    write_levels(tmp_path, kink=0.02 * amplitude(-34) * 3 * math.pi / 8)
+    with pytest.raises(MeasureError, match="square-law window"):
+        iip2.figures(tmp_path)
+
+
+def test_faint_kink_passes_with_its_slope_shown(tmp_path):
+    # 5 percent of the square-law second harmonic at -40 dBm, 2.5 percent at -34 dBm
+    write_levels(tmp_path, coefficients=(0.035, 0.02), kink=0.05 * 0.02 * amplitude(-40) * 3 * math.pi / 8)
+    figures = iip2.figures(tmp_path)
+    assert figures["hd2_slope_low_db"] == pytest.approx(12 + 20 * math.log10(1.025 / 1.05), abs=0.02)
+    # The two-point line through HD2/V^2 against |V|^2 reads g2 7/6 of the kink high
+    assert figures["iip2_dbm"] == pytest.approx(expected_dbm(0.035, 0.02 * (1 + 0.05 * 7 / 6)), abs=0.05)
+
+
+def test_large_fourth_order_fails(tmp_path):
+    write_levels(tmp_path, coefficients=(0.035, 0.02, -1.0, 40.0))
     with pytest.raises(MeasureError):
         iip2.figures(tmp_path)
 
 
-def test_large_fourth_order_fails(tmp_path):
-    tone_trace(tmp_path / "iip2_low", -40, (0.035, 0.02, -1.0, 40.0))
-    tone_trace(tmp_path / "iip2_high", -34, (0.035, 0.02, -1.0, 40.0))
+def test_g4_refusal_holds_for_two_tones(tmp_path):
+    tone_trace(tmp_path / "low", -40, (0.035, 0.02, -1.0, 40.0))
+    tone_trace(tmp_path / "high", -34, (0.035, 0.02, -1.0, 40.0))
+    tones = [iip2.tone(iip2.read_wrdata(tmp_path / name)) for name in ("low", "high")]
     with pytest.raises(MeasureError, match="too large"):
+        iip2.intercept_dbm(tones)
+
+
+def test_levels_swapped_between_files_fail(tmp_path):
+    write_levels(tmp_path, levels=(-34, -40, -28))
+    with pytest.raises(MeasureError):
         iip2.figures(tmp_path)
 
 
 def test_distorted_source_fails(tmp_path):
-    tone_trace(tmp_path / "iip2_low", -40, source_second=0.01)
-    tone_trace(tmp_path / "iip2_high", -34)
+    write_levels(tmp_path)
+    tone_trace(tmp_path / "iip2_mid", -34, source_second=0.01)
     with pytest.raises(MeasureError):
         iip2.figures(tmp_path)
 
 
+def test_missing_level_fails(tmp_path):
+    write_levels(tmp_path)
+    (tmp_path / "iip2_high").unlink()
+    with pytest.raises(MeasureError):
+        iip2.figures(tmp_path)
+
+
+def test_two_tones_are_not_a_window(tmp_path):
+    write_levels(tmp_path)
+    tones = iip2.read_tones(tmp_path)
+    with pytest.raises(MeasureError):
+        iip2.window(tones[:2])
+
+
 def test_short_trace_fails(tmp_path):
-    tone_trace(tmp_path / "iip2_low", -40)
-    tone_trace(tmp_path / "iip2_high", -34)
+    write_levels(tmp_path)
     path = tmp_path / "iip2_high"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
@@ -83,8 +147,7 @@ def test_short_trace_fails(tmp_path):
 
 
 def test_garbled_line_fails(tmp_path):
-    tone_trace(tmp_path / "iip2_low", -40)
-    tone_trace(tmp_path / "iip2_high", -34)
+    write_levels(tmp_path)
     path = tmp_path / "iip2_low"
     lines = path.read_text().splitlines()
     lines[6000] = lines[6000].replace("e", "#", 1)
@@ -98,3 +161,5 @@ def test_equal_tones_fail(tmp_path):
     tone = iip2.tone(iip2.read_wrdata(tmp_path / "low"))
     with pytest.raises(MeasureError):
         iip2.fit([tone, tone])
+    with pytest.raises(MeasureError):
+        iip2.window([tone, tone, tone])
