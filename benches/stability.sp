@@ -44,6 +44,18 @@ Vloop_ln loop_outn loop_ln 0
 XRloop_lp loop_lp vtia sky130_fd_pr__res_generic_po w=2 l=1.008
 XRloop_ln loop_ln vtia sky130_fd_pr__res_generic_po w=2 l=1.008
 
+* RF LOOP, WHOLE IP
+* A second IP with its input open and only a test current into rfin, so that the Rf loop's
+* closed-loop poles show in the driving-point impedance with no loop broken.
+Xopen rfin_open open_outp open_outn vdd_open vdd_open vdd_open 0 lna
+Vsup_open vdd_source_open 0 {vdd}
+Rsup_open vdd_source_open vdd_open 1
+Vopen_lp open_outp open_lp 0
+Vopen_ln open_outn open_ln 0
+XRopen_lp open_lp vtia sky130_fd_pr__res_generic_po w=2 l=1.008
+XRopen_ln open_ln vtia sky130_fd_pr__res_generic_po w=2 l=1.008
+Iopen 0 rfin_open dc 0 ac 1
+
 * TIAN PROBE
 * Voltage injection first, then current injection into the feedback side.
 Vinj gate fb dc 0 ac 1
@@ -52,14 +64,15 @@ Iinj 0 fb dc 0 ac 0
 .control
 set wr_vecnames
 set wr_singlescale
-save v(rfin) i(vprb) v(gate) v(fb) i(vinj)
+save v(rfin) i(vprb) v(gate) v(fb) i(vinj) v(rfin_open)
 
-ac dec 40 10e6 20e9
-wrdata stability_voltage.txt v(rfin) i(vprb) v(gate) v(fb) i(vinj)
+* 100 points a decade resolve the phase slope of a pole pair down to a damping of 0.1
+ac dec 100 10e6 20e9
+wrdata stability_voltage.txt v(rfin) i(vprb) v(gate) v(fb) i(vinj) v(rfin_open)
 
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
-ac dec 40 10e6 20e9
+ac dec 100 10e6 20e9
 wrdata stability_current.txt v(gate) v(fb) i(vinj)
 .endc
 .end
