@@ -39,14 +39,14 @@ def unwrapped_phase(values):
     return phase
 
 
-def unity_crossings(frequency, gain, start_within_deg=45):
+def unity_crossings(frequency, gain, start_range_deg=(-45.0, 45.0)):
     """Frequency and phase margin in degrees of every unity crossing of a negative feedback loop."""
     if len(frequency) != len(gain) or len(gain) < 2:
         raise MeasureError("loop gain sweep too short")
     if any(value == 0 for value in gain):
         raise MeasureError("loop gain reads zero")
     phase = unwrapped_phase(gain)
-    if abs(phase[0]) > start_within_deg:
+    if not start_range_deg[0] <= phase[0] <= start_range_deg[1]:
         raise MeasureError(f"loop gain starts at {phase[0]:.1f} degrees, not a negative feedback loop")
 
     crossings = []
@@ -63,9 +63,9 @@ def unity_crossings(frequency, gain, start_within_deg=45):
     return crossings
 
 
-def phase_margin(frequency, gain, start_within_deg=45):
+def phase_margin(frequency, gain):
     """Smallest margin in degrees over every unity crossing."""
-    return min(margin for _, margin in unity_crossings(frequency, gain, start_within_deg))
+    return min(margin for _, margin in unity_crossings(frequency, gain))
 
 
 def least_squares(rows, targets):
