@@ -34,7 +34,7 @@ clean:
 	rm -rf build
 
 # BENCHES AT TT
-BENCHES := ac noise stability spread function iip2 iip3
+BENCHES := ac noise dc loops stability spread function iip2 iip3
 .PHONY: sim test pytest signoff
 
 sim: netlists
@@ -51,3 +51,25 @@ signoff: netlists
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 test: pytest signoff
+
+# DIAGNOSTICS OUTSIDE SIGN-OFF
+DIAGNOSTICS := diagnostics/lna_diag.toml
+DIAGNOSTICS_DIR := build/diagnostics
+SIGNOFF_CORNERS := tt ss_cold ff_hot sf_hot fs_cold
+CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_low_passives fast_high_passives
+CROSSING_BENCHES := ac noise dc loops stability
+RUN_DIAGNOSTICS := python3 diagnostics/run.py --config $(DIAGNOSTICS)
+.PHONY: iip2-diag two-tone crossings
+
+# A refused iip2 figure is a result here, so only a failed run stops this target.
+iip2-diag: netlists
+	$(RUN_DIAGNOSTICS) --benches iip2 iip2_diag --corners $(SIGNOFF_CORNERS) --by-corner \
+		--title "IIP2 with the switch V_DS at zero and held off zero" --out $(DIAGNOSTICS_DIR)/iip2_diag.md
+
+two-tone: netlists
+	$(RUN_DIAGNOSTICS) --benches iip2_two_tone --corners tt ss_cold --by-corner --strict \
+		--title "IIP2 from two tones" --out $(DIAGNOSTICS_DIR)/two_tone.md
+
+crossings: netlists
+	$(RUN_DIAGNOSTICS) --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS) --strict \
+		--title "Short benches at the crossings of the ranges" --out $(DIAGNOSTICS_DIR)/crossings.md

@@ -2,7 +2,8 @@ import pytest
 
 from conftest import ROOT, section
 
-LOADED = ["ac", "noise", "spread", "iip2", "iip3", "function", "stability"]
+LOADED = ["ac", "noise", "dc", "loops", "spread", "iip2", "iip2_diag", "iip2_two_tone", "iip3", "function",
+          "stability"]
 
 # Core nets as the loop copy of the stability bench names them
 LOOP_NETS = {"rfin": "gate", "vdd": "vdd_loop", "vss": "0", "outp": "loop_outp", "outn": "loop_outn",
