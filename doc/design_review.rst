@@ -134,3 +134,134 @@ was added all the same.
        in every schematic run, updated to the extracted values and left out
        only for LVS, and the stability bench also runs on the extracted core.
      - listed in ``signoff/pending``
+
+Review of the first cut
+-----------------------
+
+The first cut was simulated at every corner by two reviewers, one on the
+bias, the loops and the headroom, one on IIP2. The plan was then revised
+(AC-coupled outputs with their own loops, cascodes that track their stack)
+and the revision was read once more by a reviewer who took no part in it.
+Cases R3 come from simulation of the first cut, R4 from the reading of the
+revised plan. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R3-1
+     - The 1/22 replica legs cannot hold a 100 mS stage's output DC. Over five
+       mismatch samples at tt ``outn`` carried 179 to 518 uA into the TIA
+       against 9.7 uA nominal, because 3.7 mV between replica and ``rfin`` is
+       worth about 370 uA.
+     - serious
+     - The outputs are AC-coupled to the switches. Each stage output is held
+       at ``vset`` by its own loop, which senses the real output node through
+       a res_high_po and sets the PMOS mirror behind ``pb_a`` or ``pb_b``. The
+       replicas are gone.
+     - ``dc_level``, ``dc_level_mismatch``; ``loop_a_pm``, ``loop_b_pm``
+   * - R3-2
+     - The IIP2 bench measured the kit's switch model. The nfet models use
+       the 40/60 charge partition, which is not smooth at V_DS = 0, so a
+       held-on switch with no DC adds a second harmonic proportional to the
+       amplitude. The fitted g2 of i_d read 0.048, 0.015 and 0.0069 A/V^2 at
+       -60/-54, -50/-44 and -40/-34 dBm, and 0.0058 at all three with the
+       switch V_DS held off zero.
+     - serious
+     - The tone levels sit where the second harmonic rises 12 +/- 1 dB per
+       6 dB, shown by a third level in every run, and a diagnostic copy with
+       the switch V_DS held off zero shows the size of the kink at each
+       corner.
+     - ``iip2``, ``iip2_mismatch``; ``make iip2-diag`` and its record
+   * - R3-3
+     - IIP2 at the specification's two-tone levels was far below the
+       small-signal figure: +12.0 dBm at tt and +6.3 dBm at ``ss_cold``
+       against +19.8 and +11.9 dBm from the fit, because gmA sees ``x`` at
+       about 8.5 times the input.
+     - serious
+     - The design aims at the two-tone figure too. The two-tone check is
+       recorded at tt and, for information, at ``ss_cold``.
+     - ``make two-tone`` and its record
+   * - R3-4
+     - gm at ``ss_cold`` was 29.3 mS on the schematic against 30 mS extracted.
+       The plain-diode ``pb_inv`` and the L = 4 um reference let the inverter
+       current fall from 1.73 to 1.08 mA.
+     - serious
+     - Schematic target of 33 mS at every corner, with a bias that holds the
+       inverter and gmB currents at the slow cold corner.
+     - ``gm``, ``function``
+   * - R3-5
+     - ``vcasn`` followed the reference current, not gmB. The gmB NMOS
+       cascode was in triode at ``ff_hot`` (V_DS - V_DSAT = -50 mV).
+     - serious
+     - The cascode gates track the gmB stack's own V_GS and V_DSAT.
+     - ``headroom`` at every corner
+   * - R3-6
+     - No bench showed the bias loops stable. Replica loop A had 46.6 degrees
+       at ``ss_cold``.
+     - serious
+     - Every feedback loop of the bias has a Tian probe and a phase margin
+       row at every corner.
+     - ``loop_a_pm``, ``loop_b_pm``, ``ref_loop_gain``
+   * - R3-7
+     - The gmB/gmA ratio was 8.9 at -8.8 degrees against 11.2 needed, because
+       the PMOS widths stood 1 to 7.7, gmA ran at another V_DS and Rf was 0.7
+       square with 55 % of its value in the contact heads.
+     - minor
+     - The ratio is the unit count at equal V_DS (R4-3). Rf is made of strips
+       of at least five squares.
+     - ``nf``, ``nf_mismatch``
+   * - R3-8
+     - Switch overdrive at ``ss_cold`` was 0.14 V, not the 0.3 V that finding
+       5 assumed.
+     - minor
+     - The switches are sized at ``ss_cold``.
+     - ``gm`` and ``iip2`` at ``ss_cold``
+   * - R3-9
+     - The start-up device let go when the reference carried about 1 nA, and
+       the beta multiplier then climbed on its own positive feedback.
+     - minor
+     - The start-up device lets go near the final reference current.
+     - ``startup_held``
+   * - R4-1
+     - The budget assumed 100 mS of gmB for 3.8 mA where the first cut gave
+       about 73 mS for 4.0 mA. With the ratio mended, AC coupling, the
+       constant-gm loss at ``ss_cold`` and 5 % for extraction, gm would come
+       to about 25 mS at ``ss_cold``.
+     - serious
+     - gmB current raised, total near 14 mW at tt inside the 16 mW limit.
+     - ``gm``, ``power``
+   * - R4-2
+     - Behind the output coupling capacitors the switches carry no DC at all,
+       so the switch-model kink is in every IIP2 and model run at every
+       corner.
+     - serious
+     - As R3-2.
+     - ``iip2``; ``make iip2-diag``
+   * - R4-3
+     - With gmA's PMOS fixed at one unit and its current forced by its loop,
+       nothing was left to tune gmA's gm2 null, and a plain gmA at vdd/2
+       against gmB's NMOS at 0.2 to 0.4 V kept the ratio near 8.5 to 9.
+     - serious
+     - gmA is one unit of gmB's cascoded stack on the same ``vcasn`` and
+       ``vcasp``. One PMOS unit width sets the null of both.
+     - ``iip2``, ``iip2_mismatch`` at tt, ``sf_hot`` and ``fs_cold``
+   * - R4-4
+     - The start-up figure read only the supply current, which moves by less
+       than 1 % when an output loop is 100 mV off.
+     - minor
+     - ``startup_us`` also waits for ``ip`` and ``in`` to settle within
+       50 mV.
+     - ``startup``, ``startup_held``; measurement tests
+   * - R4-5
+     - A cascoded gmA has about 7 kohm of output resistance, which puts its
+       output pole near 1 MHz inside the loop's band.
+     - minor
+     - Each output loop crosses over below about 0.25 MHz with the error
+       amplifier's pole dominant.
+     - ``loop_a_pm``, ``loop_b_pm``
