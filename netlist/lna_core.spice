@@ -1,10 +1,10 @@
-.subckt lna_core rfin outp outn lop lon pb_inv pb_a pb_b vcasn vcasp vdd vss
+.subckt lna_core rfin outp outn lop lon pb_inv pb_a pb_b vcasn vcasp sense_a sense_b vdd vss
 
 * STAGES
 * The inverter's gate and Rf's far end meet only here, so a bench can break the Rf loop at the gates.
 xinv rfin x rfin pb_inv vdd vss lna_inv
-xa x ip pb_a vdd vss lna_gma
-xb rfin in pb_b vcasn vcasp vdd vss lna_gmb
+xa x ip sense_a pb_a vcasn vcasp vdd vss lna_gma
+xb rfin in sense_b pb_b vcasn vcasp vdd vss lna_gmb
 xsw ip in outp outn lop lon vss lna_sw
 
 * ESTIMATED WIRE LOADS
@@ -15,4 +15,6 @@ Cw3 ip vss 30f
 Cw4 in vss 30f
 Cw5 outp vss 40f
 Cw6 outn vss 40f
+Cw7 sense_a vss 10f
+Cw8 sense_b vss 10f
 .ends

@@ -6,33 +6,13 @@ S {}
 E {}
 C {devices/ipin.sym} -700 -400 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -660 -360 0 0 {name=p2 lab=out}
-C {devices/ipin.sym} -700 -320 0 0 {name=p3 lab=pb_a}
-C {devices/iopin.sym} -660 -280 0 0 {name=p4 lab=vdd}
-C {devices/iopin.sym} -660 -240 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1
-L=0.18
-W=20
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 20 170 20 150 {lab=out}
-C {devices/lab_pin.sym} 20 150 0 1 {name=l1 lab=out}
-N 20 230 20 250 {lab=vss}
-C {devices/lab_pin.sym} 20 250 0 1 {name=l2 lab=vss}
-N -20 200 -40 200 {lab=in}
-C {devices/lab_pin.sym} -40 200 0 0 {name=l3 lab=in}
-N 20 200 130 200 {lab=vss}
-C {devices/lab_pin.sym} 130 200 0 1 {name=l4 lab=vss}
-T {one 20 um unit, 1/11 of gmB} -20 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M2
+C {devices/opin.sym} -660 -320 0 0 {name=p3 lab=sense}
+C {devices/ipin.sym} -700 -280 0 0 {name=p4 lab=pb}
+C {devices/ipin.sym} -700 -240 0 0 {name=p5 lab=vcasn}
+C {devices/ipin.sym} -700 -200 0 0 {name=p6 lab=vcasp}
+C {devices/iopin.sym} -660 -160 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -660 -120 0 0 {name=p8 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=P1
 L=0.15
 W=100
 nf=20
@@ -46,30 +26,111 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 20 -130 20 -150 {lab=vdd}
-C {devices/lab_pin.sym} 20 -150 0 1 {name=l5 lab=vdd}
-N 20 -70 20 -50 {lab=out}
-C {devices/lab_pin.sym} 20 -50 0 1 {name=l6 lab=out}
-N -20 -100 -40 -100 {lab=gp}
-C {devices/lab_pin.sym} -40 -100 0 0 {name=l7 lab=gp}
-N 20 -100 130 -100 {lab=vdd}
-C {devices/lab_pin.sym} 130 -100 0 1 {name=l8 lab=vdd}
-T {20 fingers, g2 null against M1 at tt} -20 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -250 -100 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-N -250 -130 -250 -150 {lab=in}
-C {devices/lab_pin.sym} -250 -150 0 1 {name=l9 lab=in}
-N -250 -70 -250 -50 {lab=gp}
-C {devices/lab_pin.sym} -250 -50 0 1 {name=l10 lab=gp}
-T {0.8 pF, 8x the M2 gate} -330 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -450 -100 0 0 {name=R1
+N 20 -30 20 -50 {lab=vdd}
+C {devices/lab_pin.sym} 20 -50 0 1 {name=l1 lab=vdd}
+N 20 30 20 50 {lab=pc1}
+C {devices/lab_pin.sym} 20 50 0 1 {name=l2 lab=pc1}
+N -20 0 -40 0 {lab=gp}
+C {devices/lab_pin.sym} -40 0 0 0 {name=l3 lab=gp}
+N 20 0 130 0 {lab=vdd}
+C {devices/lab_pin.sym} 130 0 0 1 {name=l4 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=PC1
+L=0.15
+W=70
+nf=14
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 20 220 20 200 {lab=pc1}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l5 lab=pc1}
+N 20 280 20 300 {lab=out}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l6 lab=out}
+N -20 250 -40 250 {lab=vcasp}
+C {devices/lab_pin.sym} -40 250 0 0 {name=l7 lab=vcasp}
+N 20 250 130 250 {lab=vdd}
+C {devices/lab_pin.sym} 130 250 0 1 {name=l8 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=NC1
+L=0.15
+W=40
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 20 470 20 450 {lab=out}
+C {devices/lab_pin.sym} 20 450 0 1 {name=l9 lab=out}
+N 20 530 20 550 {lab=nc1}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l10 lab=nc1}
+N -20 500 -40 500 {lab=vcasn}
+C {devices/lab_pin.sym} -40 500 0 0 {name=l11 lab=vcasn}
+N 20 500 130 500 {lab=vss}
+C {devices/lab_pin.sym} 130 500 0 1 {name=l12 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=N1
+L=0.18
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 20 720 20 700 {lab=nc1}
+C {devices/lab_pin.sym} 20 700 0 1 {name=l13 lab=nc1}
+N 20 780 20 800 {lab=vss}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l14 lab=vss}
+N -20 750 -40 750 {lab=in}
+C {devices/lab_pin.sym} -40 750 0 0 {name=l15 lab=in}
+N 20 750 130 750 {lab=vss}
+C {devices/lab_pin.sym} 130 750 0 1 {name=l16 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -600 0 0 0 {name=C1 model=cap_mim_m3_1 W=21.7 L=21.7 MF=1 spiceprefix=X}
+N -600 -30 -600 -50 {lab=in}
+C {devices/lab_pin.sym} -600 -50 0 1 {name=l17 lab=in}
+N -600 30 -600 50 {lab=gp}
+C {devices/lab_pin.sym} -600 50 0 1 {name=l18 lab=gp}
+C {sky130_fd_pr/res_high_po_0p35.sym} -900 0 0 0 {name=R1
 L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-N -450 -130 -450 -150 {lab=pb_a}
-C {devices/lab_pin.sym} -450 -150 0 1 {name=l11 lab=pb_a}
-N -450 -70 -450 -50 {lab=gp}
-C {devices/lab_pin.sym} -450 -50 0 1 {name=l12 lab=gp}
-N -470 -100 -490 -100 {lab=vss}
-C {devices/lab_pin.sym} -490 -100 0 0 {name=l13 lab=vss}
-T {bias feed, 21 kohm} -530 -20 0 0 0.3 0.3 {}
+N -900 -30 -900 -50 {lab=pb}
+C {devices/lab_pin.sym} -900 -50 0 1 {name=l19 lab=pb}
+N -900 30 -900 50 {lab=gp}
+C {devices/lab_pin.sym} -900 50 0 1 {name=l20 lab=gp}
+N -920 0 -940 0 {lab=vss}
+C {devices/lab_pin.sym} -940 0 0 0 {name=l21 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 500 0 0 {name=RS
+L=54
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+N 600 470 600 450 {lab=out}
+C {devices/lab_pin.sym} 600 450 0 1 {name=l22 lab=out}
+N 600 530 600 550 {lab=sense}
+C {devices/lab_pin.sym} 600 550 0 1 {name=l23 lab=sense}
+N 580 500 560 500 {lab=vss}
+C {devices/lab_pin.sym} 560 500 0 0 {name=l24 lab=vss}
+T {PMOS unit, its width sets the g2 null} -20 70 0 0 0.3 0.3 {}
+T {cascode on vcasp} -20 320 0 0 0.3 0.3 {}
+T {cascode on vcasn} -20 570 0 0 0.3 0.3 {}
+T {one unit of the lna_gmb row} -20 820 0 0 0.3 0.3 {}
+T {0.94 pF, 1/11 of the lna_gmb coupling, top plate on in} -620 70 0 0 0.3 0.3 {}
+T {bias feed, 21 kohm} -920 70 0 0 0.3 0.3 {}
+T {sense, 50 kohm to the output loop} 580 570 0 0 0.3 0.3 {}

@@ -7,24 +7,33 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=in dir=in}
-B 5 97.5 -22.5 102.5 -17.5 {name=out dir=out}
-B 5 -102.5 17.5 -97.5 22.5 {name=pb_a dir=in}
-B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
-B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
-L 4 -100 -20 -80 -20 {}
-T {in} -75 -26 0 0 0.2 0.2 {}
-L 4 -100 20 -80 20 {}
-T {pb_a} -75 14 0 0 0.2 0.2 {}
-L 4 80 -20 100 -20 {}
-T {out} 75 -26 0 1 0.2 0.2 {}
-L 4 0 -80 0 -60 {}
-T {vdd} 5 -58 0 0 0.2 0.2 {}
-L 4 0 60 0 80 {}
-T {vss} 5 44 0 0 0.2 0.2 {}
-L 4 -80 -60 80 -60 {}
-L 4 -80 60 80 60 {}
-L 4 -80 -60 -80 60 {}
-L 4 80 -60 80 60 {}
-T {@symname} -80 -84 0 0 0.3 0.3 {}
-T {@name} 50 64 0 0 0.2 0.2 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=in dir=in}
+B 5 97.5 -62.5 102.5 -57.5 {name=out dir=out}
+B 5 97.5 -22.5 102.5 -17.5 {name=sense dir=out}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=pb dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=vcasn dir=in}
+B 5 -102.5 57.5 -97.5 62.5 {name=vcasp dir=in}
+B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
+B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
+L 4 -100 -60 -80 -60
+T {in} -75 -66 0 0 0.2 0.2 {}
+L 4 80 -60 100 -60
+T {out} 75 -66 0 1 0.2 0.2 {}
+L 4 80 -20 100 -20
+T {sense} 75 -26 0 1 0.2 0.2 {}
+L 4 -100 -20 -80 -20
+T {pb} -75 -26 0 0 0.2 0.2 {}
+L 4 -100 20 -80 20
+T {vcasn} -75 14 0 0 0.2 0.2 {}
+L 4 -100 60 -80 60
+T {vcasp} -75 54 0 0 0.2 0.2 {}
+L 4 0 -100 0 -80
+T {vdd} 5 -78 0 0 0.2 0.2 {}
+L 4 0 80 0 100
+T {vss} 5 64 0 0 0.2 0.2 {}
+L 4 -80 -80 80 -80
+L 4 -80 80 80 80
+L 4 -80 -80 -80 80
+L 4 80 -80 80 80
+T {@symname} -80 -104 0 0 0.3 0.3 {}
+T {@name} 50 84 0 0 0.2 0.2 {}
