@@ -65,3 +65,27 @@ same single-tone run then put the second harmonic of i_d 57 dB below the
 fundamental (IIP2 near +18 dBm from g1 and g2 alone), with 36 mS of
 transconductance and S11 of -18 dB at 960 MHz. The gmB PMOS unit became
 70 um. The price is about 1 mA more supply current for the same gm.
+
+Switch distortion at ss_cold
+----------------------------
+
+With the output coupling capacitors in place, a 400 um switch gave IIP2 of
++3.9 dBm at ss_cold in a single-tone transient of the core with each switch
+held off V_DS = 0 by a DC current, against +29 dBm at tt. At ss, 1.62 V and
+-30 C body effect leaves the switch about 0.1 to 0.14 V of overdrive, so its
+on-resistance carries a large square term in V_DS. The stage output node
+swings with that voltage and its capacitance takes a nonlinear share of the
+current. With the switch replaced by its 8.3 ohm on-resistance the same run
+read +17.4 dBm, which located the cause.
+
+We widened each switch to 800 um (4.1 ohm at ss_cold). The run then read
++19.7 dBm at ss_cold, for 1.2 mS less transconductance at 960 MHz.
+
+Bench stand-in adding noise
+---------------------------
+
+The scratch bench first fed its reference V_GS straight into the ideal
+source that stands in for the inverter's bias loop. The reference device's
+channel noise then reached the PMOS gate, and NF read 3.6 dB at tt instead
+of 2.5 dB. Every stand-in now takes its inputs through a 1 s low-pass, and
+`.noise` lists no bench device among the largest contributors.

@@ -28,9 +28,34 @@ Figures, ``signoff sim signoff/lna.toml ac`` in a copy of the project with
 ``--samples 0``: 36.4 mS at tt and 29.8 mS at ss_cold, with the worst S11
 2.8 dB higher at tt and 1.7 dB higher at ss_cold. Not adopted.
 
+Attempt 3: revised core
+-----------------------
+
+What changed: outputs AC-coupled through 20 pF with their own loops, gmA one
+unit of the cascoded gmB row, inverter of three NMOS units instead of four,
+PMOS unit 100 um, switches 800 um. The current saved in the inverter went
+into the gmB row.
+
+Figures, scratch bench of ``build/netlist/lna_core.spice`` with ideal
+stand-ins for the bias loops that hold the inverter current fixed: 36.5 mS
+at tt with the inverter at 1.64 mA and 7.85 mA from vdd including 0.5 mA for
+the bias (14.1 mW). At the same current the core gives 44.1 mS at ss_cold,
+36.8 mS at fs_cold, 34.6 mS at sf_hot and 29.4 mS at ff_hot. At fixed
+current the hot corners are now the weak ones, since mobility falls, so the
+bias must raise the current with temperature as a constant-gm bias does.
+
+=========  ===============  ==========================================
+Corner     I_inv for 33 mS  gm at two inverter currents
+=========  ===============  ==========================================
+tt         1.36 mA          32.8 mS at 1.34 mA, 36.5 mS at 1.64 mA
+ss_cold    0.97 mA          34.6 mS at 1.06 mA, 38.0 mS at 1.23 mA
+ff_hot     2.12 mA          31.9 mS at 1.97 mA, 34.0 mS at 2.27 mA
+sf_hot     1.50 mA          34.6 mS at 1.65 mA, 36.7 mS at 1.86 mA
+fs_cold    1.33 mA          33.1 mS at 1.34 mA, 36.8 mS at 1.63 mA
+=========  ===============  ==========================================
+
 Open
 ----
 
-The next attempt restores a loop on the inverter current with a cheaper
-sense path (a PMOS copy with its drain held at the replica level), so that
-the bias stays inside its 0.8 mA budget.
+The core meets 33 mS at every corner once the bias delivers the currents
+above. That is for the bias to show with the real loops.

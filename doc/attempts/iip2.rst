@@ -44,10 +44,38 @@ Figures, ``signoff sim signoff/lna.toml iip2`` in a copy of the project with
 ``--samples 0``: no figure at tt (g4 shift -3.24 dB) or ss_cold (-1.32 dB).
 Not adopted.
 
+Attempt 3: revised core
+-----------------------
+
+What changed: gmA became one unit of the cascoded gmB row on the same
+cascode gates, so one PMOS unit width sets the g2 null of both stages at the
+same V_DS and current density. The outputs are AC-coupled and the switches
+are 800 um wide (see the switch note in the design failures).
+
+Figures, scratch bench of ``build/netlist/lna_core.spice`` with ideal
+stand-ins for the bias loops, vcasn at V_GS + 0.40 V and vcasp at
+pb_b - 0.40 V, tones at -40, -34 and -28 dBm, g1 to g4 fitted to the first
+two. The PMOS unit width at tt, each switch held off V_DS = 0 by 1.5 to 2 mA
+in this sweep: +4.5 dBm at 50 um, +9.9 dBm at 70 um, +20.0 dBm at 90 um,
++25.4 dBm at 100 um, +18.4 dBm at 110 um, +11.3 dBm at 130 um and +6.6 dBm
+at 160 um. We chose 100 um.
+
+With 100 um, the inverter at 1.64 mA and each switch held off zero by 1 mA,
+the circuit's own IIP2 is +24.7 dBm at tt, +19.7 dBm at ss_cold, +18.0 dBm at
+ff_hot, +31.3 dBm at sf_hot and +29.0 dBm at fs_cold. The null moves with the
+current at ss_cold: +11.7 dBm at 1.23 mA and +15.5 dBm at 1.41 mA, so the
+bias must not let the inverter current fall below about 1.35 mA there. At
+the higher currents that ff_hot and sf_hot need for 33 mS (2.27 and 1.86 mA)
+the figure is +28.9 and +28.2 dBm.
+
+Without the DC that holds the switches off zero, the kit's charge partition
+adds a second harmonic proportional to the tone. It is up to 16 dB above the
+circuit's own at -40 dBm (sf_hot) and 2.5 to 13 dB below it at -28 dBm, so at
+-40 and -34 dBm the bench measures the switch model at most corners.
+
 Open
 ----
 
-A third attempt has to reduce g4 itself, not only g2. The residue comes from
-the gain and phase mismatch between the gmA and gmB paths at 2f and 4f, so
-the next step is to balance those paths (the x node's pole, the cascode's
-phase) rather than the devices of one stage.
+The levels of the ``iip2`` bench must move up to about -34 and -28 dBm, where
+the circuit's second harmonic dwarfs the kink at every corner except
+ss_cold, and the bias must hold the ss_cold current.
