@@ -73,6 +73,12 @@ adds a second harmonic proportional to the tone. It is up to 16 dB above the
 circuit's own at -40 dBm (sf_hot) and 2.5 to 13 dB below it at -28 dBm, so at
 -40 and -34 dBm the bench measures the switch model at most corners.
 
+At the specification's two-tone levels at tt (Tx 1428 MHz at -26 dBm,
+blocker 699 MHz at -30 dBm, Rx 729 MHz at -60 dBm, IM2 as half the sum of
+two runs with the Rx tone inverted, 333 ns coherent window, switches without
+DC) the IM2 referred to the input is -78.3 dBm, so IIP2 is +22.3 dBm, with
+the Rx gain compressed to 35.0 mS.
+
 Open
 ----
 
