@@ -76,8 +76,8 @@ for each missed row.
 
 ```
 .subckt lna      rfin outp outn lop lon vdd vss
-.subckt lna_core rfin outp outn lop lon pb_inv pb_a pb_b vcasn vcasp vdd vss
-.subckt lna_bias pb_inv pb_a pb_b vcasn vcasp vdd vss
+.subckt lna_core rfin outp outn lop lon pb_inv pb_a pb_b vcasn vcasp sense_a sense_b vdd vss
+.subckt lna_bias pb_inv pb_a pb_b vcasn vcasp sense_a sense_b vdd vss
 ```
 
 ## Layout of the sources
