@@ -45,6 +45,16 @@ ac dec 20 1e3 10e9
 wrdata loops_b_current v(xdut.xbias.b_fwd) v(xdut.xbias.b_ret) i(v.xdut.xbias.vprobe_b)
 alter @i.xdut.xbias.iprobe_b[acmag] = 0
 
+save v(xdut.xbias.inv_fwd) v(xdut.xbias.inv_ret) i(v.xdut.xbias.vprobe_inv)
+alter @v.xdut.xbias.vprobe_inv[acmag] = 1
+ac dec 20 1e3 10e9
+wrdata loops_inv_voltage v(xdut.xbias.inv_fwd) v(xdut.xbias.inv_ret) i(v.xdut.xbias.vprobe_inv)
+alter @v.xdut.xbias.vprobe_inv[acmag] = 0
+alter @i.xdut.xbias.iprobe_inv[acmag] = 1
+ac dec 20 1e3 10e9
+wrdata loops_inv_current v(xdut.xbias.inv_fwd) v(xdut.xbias.inv_ret) i(v.xdut.xbias.vprobe_inv)
+alter @i.xdut.xbias.iprobe_inv[acmag] = 0
+
 save v(xdut.xbias.ref_fwd) v(xdut.xbias.ref_ret) i(v.xdut.xbias.vprobe_ref)
 alter @v.xdut.xbias.vprobe_ref[acmag] = 1
 ac dec 20 1e3 10e9

@@ -24,8 +24,8 @@ Vtia vtia 0 0.6
 * A second copy of the core is built from its leaves with the loop broken between the feedback
 * end of Rf and the gates. Its wire loads must follow those of lna_core.
 Xinv gate x fb pb_inv vdd_loop 0 lna_inv
-Xgma x ip pb_a vdd_loop 0 lna_gma
-Xgmb gate in pb_b vcasn vcasp vdd_loop 0 lna_gmb
+Xgma x ip sense_a pb_a vcasn vcasp vdd_loop 0 lna_gma
+Xgmb gate in sense_b pb_b vcasn vcasp vdd_loop 0 lna_gmb
 Xsw ip in loop_outp loop_outn vdd_loop vdd_loop 0 lna_sw
 Cw1 gate 0 50f
 Cw2 x 0 30f
@@ -33,9 +33,11 @@ Cw3 ip 0 30f
 Cw4 in 0 30f
 Cw5 loop_outp 0 40f
 Cw6 loop_outn 0 40f
+Cw7 sense_a 0 10f
+Cw8 sense_b 0 10f
 
 * LOOP BIAS, SUPPLY AND LOAD
-Xbias pb_inv pb_a pb_b vcasn vcasp vdd_loop 0 lna_bias
+Xbias pb_inv pb_a pb_b vcasn vcasp sense_a sense_b vdd_loop 0 lna_bias
 Xdecap vdd_loop 0 lna_decap
 Vsup_loop vdd_source_loop 0 {vdd}
 Rsup_loop vdd_source_loop vdd_loop 1
