@@ -61,9 +61,8 @@ CROSSING_BENCHES := ac noise dc loops stability
 RUN_DIAGNOSTICS := python3 diagnostics/run.py --config $(DIAGNOSTICS)
 .PHONY: iip2-diag two-tone crossings
 
-# A refused iip2 figure is a result here, so only a failed run stops this target.
 iip2-diag: netlists
-	$(RUN_DIAGNOSTICS) --benches iip2 iip2_diag --corners $(SIGNOFF_CORNERS) --by-corner \
+	$(RUN_DIAGNOSTICS) --benches iip2_window iip2_diag --corners $(SIGNOFF_CORNERS) --by-corner --strict \
 		--title "IIP2 with the switch V_DS at zero and held off zero" --out $(DIAGNOSTICS_DIR)/iip2_diag.md
 
 two-tone: netlists

@@ -1,4 +1,5 @@
 import math
+import sys
 
 from measure.rf import SOURCE_OHM, dbm, phasors
 from measure.spice import MeasureError, main, read_wrdata
@@ -74,26 +75,41 @@ def hd2_slope_db(smaller, larger):
     return 20 * math.log10(abs(second_b) / abs(second_a)) * 6.0 / step_db
 
 
-def window(tones):
-    """Intercept from the lower two of three tones, refused unless HD2 rises as a square law."""
+def window(tones, refuse=True):
+    """Intercept from the lower two of three tones, refused unless HD2 rises as a square law.
+
+    With refuse off, as the diagnostic benches run it, the figures are printed anyway together
+    with square_law, 1 where the sign-off bench would accept them and 0 where it would not.
+    """
     if len(tones) != 3:
         raise MeasureError(f"{len(tones)} tones, three needed")
     tones = sorted(tones, key=lambda tone: abs(tone[0]))
     pairs = [tones[0:2], tones[1:3]]
     slopes = [hd2_slope_db(*pair) for pair in pairs]
-    g2 = [abs(fit(pair)[1]) for pair in pairs]
+    fits = [fit(pair) for pair in pairs]
+    g1, g2, _, g4 = fits[0]
+    shift = higher_order_shift_db(g2, g4, abs(tones[1][0]))
+    intercept = 10 * math.log10((abs(g1) / abs(g2)) ** 2 / (8 * SOURCE_OHM) / 1e-3)
 
-    shown = ", ".join(f"{slope:.2f}" for slope in slopes)
-    if any(abs(slope - SQUARE_LAW_DB) > SQUARE_LAW_TOLERANCE_DB for slope in slopes):
+    square_law = all(abs(slope - SQUARE_LAW_DB) <= SQUARE_LAW_TOLERANCE_DB for slope in slopes)
+    if refuse and not square_law:
+        shown = ", ".join(f"{slope:.2f}" for slope in slopes)
         raise MeasureError(f"HD2 rises {shown} dB per 6 dB, not {SQUARE_LAW_DB:g} +/- "
                            f"{SQUARE_LAW_TOLERANCE_DB:g}, so the tones are outside the square-law window")
-    return {
-        "iip2_dbm": intercept_dbm(pairs[0]),
+    if refuse and abs(shift) > HIGHER_ORDER_LIMIT_DB:
+        raise MeasureError(f"g4 moves the larger tone's second harmonic by {shift:.2f} dB, so the tones are too large")
+
+    figures = {
+        "iip2_dbm": intercept,
         "hd2_slope_low_db": slopes[0],
         "hd2_slope_high_db": slopes[1],
-        "g2_low_ma_v2": 1e3 * g2[0],
-        "g2_high_ma_v2": 1e3 * g2[1],
+        "g2_low_ma_v2": 1e3 * abs(fits[0][1]),
+        "g2_high_ma_v2": 1e3 * abs(fits[1][1]),
     }
+    if not refuse:
+        figures["g4_shift_db"] = shift
+        figures["square_law"] = float(square_law and abs(shift) <= HIGHER_ORDER_LIMIT_DB)
+    return figures
 
 
 def read_tones(directory, levels=LEVELS_DBM):
@@ -110,5 +126,9 @@ def figures(directory):
     return window(read_tones(directory))
 
 
+def diagnostic_figures(directory):
+    return window(read_tones(directory), refuse=False)
+
+
 if __name__ == "__main__":
-    main(figures)
+    main(diagnostic_figures if sys.argv[1:] == ["--diagnostic"] else figures)

@@ -163,3 +163,14 @@ def test_equal_tones_fail(tmp_path):
         iip2.fit([tone, tone])
     with pytest.raises(MeasureError):
         iip2.window([tone, tone, tone])
+
+
+def test_diagnostic_run_prints_refused_figures(tmp_path):
+    write_levels(tmp_path, kink=0.02 * amplitude(-34) * 3 * math.pi / 8)
+    figures = iip2.diagnostic_figures(tmp_path)
+    assert figures["square_law"] == 0.0
+    assert figures["hd2_slope_low_db"] < 11
+    write_levels(tmp_path)
+    figures = iip2.diagnostic_figures(tmp_path)
+    assert figures["square_law"] == 1.0
+    assert figures["iip2_dbm"] == pytest.approx(iip2.figures(tmp_path)["iip2_dbm"])
