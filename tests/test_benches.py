@@ -72,7 +72,13 @@ def test_iip2_diagnostic_copies_the_switch_pair():
     assert copy_body == body
 
     ports = header.split()[2:]
-    internal = sorted({net for line in body if line[0] in "Xx" for net in line.split()[1:4]} - set(ports))
+    nets = set()
+    for line in body:
+        fields = line.split()
+        if fields[0][0] in "Xx":
+            model = next(n for n, field in enumerate(fields) if field.startswith("sky130_"))
+            nets.update(fields[1:model])
+    internal = sorted(nets - set(ports))
     copy_ports = copy_header.split()[2:]
     assert copy_ports[: len(ports)] == ports
     assert sorted(copy_ports[len(ports):]) == internal
