@@ -63,15 +63,15 @@ def startup_time(time, supply, current, startup, reference, end, levels=()):
     if startup_mean >= STARTUP_LET_GO * reference_mean:
         return WINDOW_US
 
-    # Supply current first, then each node level
+    # Supply current, then each level
     traces = [(current, settled, TOLERANCE * settled)]
     traces += [(level, mean(time, level, settled_from, end), LEVEL_BAND_V) for level in levels]
     for values, final, band in traces:
         if any(abs(values[n] - final) > band for n, t in enumerate(time) if t >= settled_from):
             return WINDOW_US
 
-    final = supply[len(time) - 1]
-    crossing = next((t for t, v in zip(time, supply) if v >= 0.9 * final), None)
+    full_supply = supply[len(time) - 1]
+    crossing = next((t for t, v in zip(time, supply) if v >= 0.9 * full_supply), None)
     if crossing is None:
         raise MeasureError("supply never reaches 90 percent")
 
