@@ -69,22 +69,30 @@ def positive_loop_gain(gain):
     return abs(value)
 
 
+def loop_figures(directory, loop):
+    voltage_run = read_wrdata(directory / f"loops_{loop}_voltage")
+    current_run = read_wrdata(directory / f"loops_{loop}_current")
+    covers(voltage_run)
+    gain = loop_gain(voltage_run, current_run, **vectors(loop))
+    if loop in POSITIVE_LOOPS:
+        return {f"{loop}_gain": positive_loop_gain(gain)}
+    result = {}
+    for name, value in output_loop(voltage_run.scale, gain).items():
+        prefix, unit = name.split("_")
+        result[f"{prefix}_{loop}_{unit}"] = value
+    return result
+
+
 def figures(directory):
     netlist = directory / "cells.spice"
     if not netlist.is_file():
         raise MeasureError(f"{netlist}: missing")
     result = {}
     for loop in probe_loops(netlist.read_text()):
-        voltage_run = read_wrdata(directory / f"loops_{loop}_voltage")
-        current_run = read_wrdata(directory / f"loops_{loop}_current")
-        covers(voltage_run)
-        gain = loop_gain(voltage_run, current_run, **vectors(loop))
-        if loop in POSITIVE_LOOPS:
-            result[f"{loop}_gain"] = positive_loop_gain(gain)
-        else:
-            for name, value in output_loop(voltage_run.scale, gain).items():
-                prefix, unit = name.split("_")
-                result[f"{prefix}_{loop}_{unit}"] = value
+        try:
+            result.update(loop_figures(directory, loop))
+        except MeasureError as error:
+            raise MeasureError(f"loop {loop}: {error}") from None
     return result
 
 

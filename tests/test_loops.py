@@ -101,7 +101,13 @@ def test_reference_loop_that_is_negative_fails(tmp_path):
 
 def test_output_loop_with_positive_feedback_fails(tmp_path):
     dummy_traces(tmp_path, {"a": lambda f: -LOOP_A(f), "b": LOOP_B, "ref": lambda f: -0.3 + 0j})
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="loop a"):
+        loops.figures(tmp_path)
+
+
+def test_loop_without_gain_fails(tmp_path):
+    dummy_traces(tmp_path, {"a": LOOP_A, "b": two_pole(0.75, 1e4, 1e6), "ref": lambda f: -0.3 + 0j})
+    with pytest.raises(MeasureError, match="loop b: loop gain never crosses unity"):
         loops.figures(tmp_path)
 
 
