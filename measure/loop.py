@@ -3,7 +3,7 @@ import math
 
 from measure.spice import MeasureError
 
-WINDOW = 2.0
+WINDOW = 2.0  # frequency factor either side of a pole pair in its fit
 
 
 def loop_gain(voltage_run, current_run, forward="v(gate)", returned="v(fb)", probe="i(vinj)"):
