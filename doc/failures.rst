@@ -89,3 +89,40 @@ source that stands in for the inverter's bias loop. The reference device's
 channel noise then reached the PMOS gate, and NF read 3.6 dB at tt instead
 of 2.5 dB. Every stand-in now takes its inputs through a 1 s low-pass, and
 `.noise` lists no bench device among the largest contributors.
+
+Bias replicas after the core revision
+-------------------------------------
+
+The first bias, sized for a four-unit inverter with a 70 um PMOS unit, drove
+the revised core at 2.16 mA of inverter current and 17.9 mW at tt, over the
+16 mW limit. Over ten mismatch samples at tt the same bias spread the
+inverter current from 1.63 to 2.68 mA, because its replica was one 5 um
+PMOS finger against a 1.33 um NMOS diode. The trim sink of each output loop
+covered about 20 percent of the diode current, and one sample drove loop b
+to its rail.
+
+We made the inverter replica two PMOS fingers (1/30) compared through NMOS
+diodes of W/L 8 at L = 1 um, widened the reference resistor to 1.41 um, set
+the inverter current to 1.68 mA, and gave each trim sink about half the
+diode current. The spread over the same ten samples fell to 1.44 to
+1.79 mA, and `ip` and `in` stayed within 21 mV of vset.
+
+Output loop amplifier offset
+----------------------------
+
+With 140 kohm between the sources of the loop amplifier's input pair, a
+mismatch of the PMOS mirror load appears at the input divided by only about
+6 uS, so a W = 4 um, L = 2 um load gave up to 39 mV of offset at tt. At
+sf_hot, a load of W/L 1 needed 1.23 V of V_SG at 1.62 V and pushed the input
+device on the mirror side into triode, which added 21 mV of systematic
+offset. A W = 8 um, L = 3 um load at 2.3 uA per side brought both below
+25 mV.
+
+Floor of the loop outputs
+-------------------------
+
+A floor follower as wide as its own bias copy (W = 4 um, L = 1 um) held
+`a_ret` above the level that one mismatch sample needed, and `ip` sat 102 mV
+above vset. The floor follower is now W = 1 um, L = 4 um, which keeps it
+off at the operating point at every corner but leaves the amplifier to slew
+`a_ret` from about 0.3 V at start-up.

@@ -1,0 +1,42 @@
+Start-up attempts
+=================
+
+The limit is 10 us from vdd at 90 percent to settled supply current and
+`ip` and `in` within 50 mV of their settled levels, for the ramped and the
+held start at every corner.
+
+Attempt 1: first bias on the revised core
+-----------------------------------------
+
+Scratch copy of the function bench with `ip` and `in` saved: the held start
+settled in 10.7 us at tt, 19.5 us at ss_cold and 15.1 us at sf_hot. The
+ramped start at ss_cold ended its window with `ip` 467 mV below vset. The
+inverter loop needed about 3 us to pull `pb_inv` down, because `rfin` charges
+through the PMOS gate coupling capacitors and the 9 uA error amplifier could
+not hold `pb_inv` against that current. Each output amplifier then slewed its
+output at about 0.07 V/us.
+
+Attempt 2: faster inverter loop, degenerated output amplifiers
+--------------------------------------------------------------
+
+What changed: inverter loop tail 28 uA, output amplifiers with 2.3 uA per
+side, 140 kohm between the sources and a 16 kohm zero resistor in series with
+the 40 pF capacitor.
+
+Figures, `signoff sim signoff/lna.toml function --samples 0` (supply current
+only): 7.65 us at tt, 10.2 us at ss_cold, 11.3 us at sf_hot, 5.0 us at
+ff_hot. With `ip` and `in` included (scratch bench), the held start took
+10.1 us at tt, 13.3 us at ss_cold and 14.8 us at sf_hot. The inverter
+current now settles within about 1.5 us, and the rest is the output
+amplifier slewing `a_ret` up from about 0.3 V at 2.3 uA into 40 pF.
+
+Attempt 3: twice the amplifier current, degenerated load, wider floor
+---------------------------------------------------------------------
+
+What changed from attempt 2: 4.7 uA per side, 40 kohm in each load source,
+floor follower W = 4 um, L = 1 um.
+
+Figures, scratch bench: held start 7.5 us at tt, 9.2 us at ss_cold and
+10.2 us at sf_hot, but `ip` and `in` settled 65 mV (tt) to 214 mV (sf_hot)
+below vset, because the load resistors left the input device on the mirror
+side in triode at 1.62 V. Not adopted.
