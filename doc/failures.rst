@@ -126,3 +126,42 @@ A floor follower as wide as its own bias copy (W = 4 um, L = 1 um) held
 above vset. The floor follower is now W = 1 um, L = 4 um, which keeps it
 off at the operating point at every corner but leaves the amplifier to slew
 `a_ret` from about 0.3 V at start-up.
+
+Boost threshold too close to vset
+---------------------------------
+
+The first slew boost steered its tail into the amplifier's mirror diode
+whenever the sense node was below vlow, with no dead zone. With vlow at
+vdd/3 and the pair in moderate inversion, the pair still passed 20 to 70 nA
+at the operating point, and `ip` moved 4 mV at tt and 8 mV at sf_hot. Moving
+vlow closer to vset, which the start-up needs, would have made this worse.
+An NMOS pair in the same place starved its tail at ss_cold and gave only
+1.6 uA of boost.
+
+We made the pair a wide lvt PMOS pair, raised vlow to 0.42 vdd, and added a
+bleed sink of 1.2 uA at the pair's output, so the boost mirror stays off
+until the pair's current passes the bleed. The boost sink then carries
+under 0.3 nA at the operating point.
+
+Inverter current low at ss_cold
+-------------------------------
+
+The inverter loop's target was a PTAT copy of the beta multiplier's current,
+so the inverter current followed about T/R and fell to 1.25 mA at ss_cold
+against 1.35 mA that IIP2 needs there. Raising it uniformly would have put
+the power at tt over 14.5 mW.
+
+A res_high_po_1p41 of L = 126 um from the replica diode node to vss now adds
+a V_GS/R share (about 22 uA of 56 uA at tt), and the target source has 7
+fingers instead of 12. The inverter current reads 1.66 (tt), 1.38
+(ss_cold), 2.15 (ff_hot), 1.58 (sf_hot) and 1.85 mA (fs_cold).
+
+PMOS cascode margin at sf_hot
+-----------------------------
+
+With the stage current flatter over temperature, `vcasp` at sf_hot fell to
+0.13 V and left the PMOS cascode 56 mV of V_DS - V_DSAT, while the PMOS
+below it had 338 mV. The replica's drop resistor (casp_res) went from
+L = 27 um to L = 21 um, which lifts `vcasp` by about 0.1 V. The smallest
+margin of any stack device is now 121 mV (ss_cold, PMOS) nominal and 96 mV
+over three sf_hot mismatch samples.

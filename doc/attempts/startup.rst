@@ -40,3 +40,30 @@ Figures, scratch bench: held start 7.5 us at tt, 9.2 us at ss_cold and
 10.2 us at sf_hot, but `ip` and `in` settled 65 mV (tt) to 214 mV (sf_hot)
 below vset, because the load resistors left the input device on the mirror
 side in triode at 1.62 V. Not adopted.
+
+Attempt 4: slew boost with a dead zone
+--------------------------------------
+
+What changed: each output loop has a second pair (lvt PMOS, W = 32 um,
+L = 1 um, one 4.7 uA tail finger) that compares its sense node with vlow,
+a tap of the vset divider at 0.42 vdd. While the sense node sits below vlow
+the pair's current, less a 1.2 uA bleed sink, is mirrored three times into
+the amplifier's mirror diode, so the amplifier's output slews at about
+0.25 V/us instead of 0.06 V/us. The bleed sink takes the pair's residual
+current near vset, so the boost sink carries under 0.3 nA at the operating
+point over every corner and the mismatch samples, and adds nothing to the
+loop gain or the offset.
+
+Figures, scratch bench with `ip` and `in` within 50 mV, held and ramped start:
+6.2 and 3.9 us at tt, 8.3 and 5.8 us at ss_cold, 5.0 and 5.4 us at ff_hot,
+7.5 and 4.8 us at sf_hot, 4.9 and 3.9 us at fs_cold. Five mismatch samples
+at tt took 6.2 to 6.4 us held. `signoff sim signoff/lna.toml function
+--samples 0` gave `startup_us` of 6.31 (tt), 8.29 (ss_cold), 5.19 (ff_hot),
+7.78 (sf_hot) and 4.96 us (fs_cold). The target is met, but ss_cold and
+sf_hot stay above the 7 us aim.
+
+The remaining time at ss_cold is spent before the boost can act. For about
+2.5 us the inverter carries little current, because `rfin` charging through
+the inverter's coupling capacitors pulls the inverter PMOS gate about
+0.14 V above `pb_inv`, and the inverter loop amplifier does not pull
+`pb_inv` low enough to make up for it. `ip` sits at vdd during that time.
