@@ -62,7 +62,7 @@ RUN_DIAGNOSTICS := python3 diagnostics/run.py --config $(DIAGNOSTICS)
 .PHONY: iip2-diag two-tone crossings
 
 iip2-diag: netlists
-	$(RUN_DIAGNOSTICS) --benches iip2_window iip2_diag --corners $(SIGNOFF_CORNERS) --by-corner --strict \
+	$(RUN_DIAGNOSTICS) --benches iip2_window iip2_diag_window --corners $(SIGNOFF_CORNERS) --by-corner --strict \
 		--title "IIP2 with the switch V_DS at zero and held off zero" --out $(DIAGNOSTICS_DIR)/iip2_diag.md
 
 two-tone: netlists

@@ -13,6 +13,7 @@ STEP = PERIOD / 512
 COEFFICIENTS = (0.035, 0.02, -1.0, 1.0)
 DELAY = 60e-12
 NAMES = list(iip2.LEVELS_DBM)
+LOW, MID, HIGH = sorted(iip2.LEVELS_DBM.values())
 
 
 def expected_dbm(g1, g2):
@@ -41,7 +42,7 @@ def tone_trace(path, level_dbm, coefficients=COEFFICIENTS, source_second=0.0, ki
     })
 
 
-def write_levels(folder, levels=(-40, -34, -28), **options):
+def write_levels(folder, levels=(LOW, MID, HIGH), **options):
     for name, level in zip(NAMES, levels):
         tone_trace(folder / name, level, **options)
 
@@ -64,8 +65,8 @@ def test_known_polynomial(tmp_path):
     def lift_db(level):
         return 20 * math.log10(1 + 1.0 / 0.02 * amplitude(level) ** 2)
 
-    assert figures["hd2_slope_low_db"] == pytest.approx(12 + lift_db(-34) - lift_db(-40), abs=0.02)
-    assert figures["hd2_slope_high_db"] == pytest.approx(12 + lift_db(-28) - lift_db(-34), abs=0.02)
+    assert figures["hd2_slope_low_db"] == pytest.approx(12 + lift_db(MID) - lift_db(LOW), abs=0.02)
+    assert figures["hd2_slope_high_db"] == pytest.approx(12 + lift_db(HIGH) - lift_db(MID), abs=0.02)
 
 
 def test_fit_in_either_order(tmp_path):
@@ -81,15 +82,15 @@ def test_fit_in_either_order(tmp_path):
 
 
 def test_amplitude_linear_second_harmonic_is_refused(tmp_path):
-    # About as large as the square-law term at -34 dBm, as the switch kink is
-    write_levels(tmp_path, kink=0.02 * amplitude(-34) * 3 * math.pi / 8)
+    # About as large as the square-law term at the middle level, as the switch kink is
+    write_levels(tmp_path, kink=0.02 * amplitude(MID) * 3 * math.pi / 8)
     with pytest.raises(MeasureError, match="square-law window"):
         iip2.figures(tmp_path)
 
 
 def test_faint_kink_passes_with_its_slope_shown(tmp_path):
-    # 5 percent of the square-law second harmonic at -40 dBm, 2.5 percent at -34 dBm
-    write_levels(tmp_path, coefficients=(0.035, 0.02), kink=0.05 * 0.02 * amplitude(-40) * 3 * math.pi / 8)
+    # 5 percent of the square-law second harmonic at the lowest level, 2.5 percent 6 dB above it
+    write_levels(tmp_path, coefficients=(0.035, 0.02), kink=0.05 * 0.02 * amplitude(LOW) * 3 * math.pi / 8)
     figures = iip2.figures(tmp_path)
     assert figures["hd2_slope_low_db"] == pytest.approx(12 + 20 * math.log10(1.025 / 1.05), abs=0.02)
     # The two-point line through HD2/V^2 against |V|^2 reads g2 7/6 of the kink high
@@ -111,14 +112,14 @@ def test_g4_refusal_holds_for_two_tones(tmp_path):
 
 
 def test_levels_swapped_between_files_fail(tmp_path):
-    write_levels(tmp_path, levels=(-34, -40, -28))
+    write_levels(tmp_path, levels=(MID, LOW, HIGH))
     with pytest.raises(MeasureError):
         iip2.figures(tmp_path)
 
 
 def test_distorted_source_fails(tmp_path):
     write_levels(tmp_path)
-    tone_trace(tmp_path / "iip2_mid", -34, source_second=0.01)
+    tone_trace(tmp_path / "iip2_mid", MID, source_second=0.01)
     with pytest.raises(MeasureError):
         iip2.figures(tmp_path)
 
@@ -157,7 +158,7 @@ def test_garbled_line_fails(tmp_path):
 
 
 def test_equal_tones_fail(tmp_path):
-    tone_trace(tmp_path / "low", -40)
+    tone_trace(tmp_path / "low", LOW)
     tone = iip2.tone(iip2.read_wrdata(tmp_path / "low"))
     with pytest.raises(MeasureError):
         iip2.fit([tone, tone])
@@ -166,7 +167,7 @@ def test_equal_tones_fail(tmp_path):
 
 
 def test_diagnostic_run_prints_refused_figures(tmp_path):
-    write_levels(tmp_path, kink=0.02 * amplitude(-34) * 3 * math.pi / 8)
+    write_levels(tmp_path, kink=0.02 * amplitude(MID) * 3 * math.pi / 8)
     figures = iip2.diagnostic_figures(tmp_path)
     assert figures["square_law"] == 0.0
     assert figures["hd2_slope_low_db"] < 11
