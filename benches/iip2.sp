@@ -9,7 +9,7 @@ Rsup vdd vdd_ip 1
 
 * SOURCE
 * One run at each level. The levels must lie where the second harmonic rises as a square law.
-.param level_low = -46 level_mid = -40 level_high = -34
+.param level_low = -52 level_mid = -46 level_high = -40
 .param tone_run = 1
 .param tone_dbm = {tone_run == 1 ? level_low : (tone_run == 2 ? level_mid : level_high)}
 .param tone_hz = 729e6

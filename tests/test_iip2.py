@@ -98,7 +98,9 @@ def test_faint_kink_passes_with_its_slope_shown(tmp_path):
 
 
 def test_large_fourth_order_fails(tmp_path):
-    write_levels(tmp_path, coefficients=(0.035, 0.02, -1.0, 40.0))
+    # g4 lifts the top tone's second harmonic by a third, about 2.4 dB
+    g4 = 0.32 * 0.02 / amplitude(HIGH) ** 2
+    write_levels(tmp_path, coefficients=(0.035, 0.02, -1.0, g4))
     with pytest.raises(MeasureError):
         iip2.figures(tmp_path)
 
