@@ -165,3 +165,31 @@ below it had 338 mV. The replica's drop resistor (casp_res) went from
 L = 27 um to L = 21 um, which lifts `vcasp` by about 0.1 V. The smallest
 margin of any stack device is now 121 mV (ss_cold, PMOS) nominal and 96 mV
 over three sf_hot mismatch samples.
+
+Low-threshold devices in the bias
+---------------------------------
+
+The third bias used nfet_01v8_lvt for the input pairs of both output loop
+amplifiers and pfet_01v8_lvt for both slew-boost pairs, against the rule
+that every device is nfet_01v8 or pfet_01v8. All eight are now regular-Vt
+devices of the same size.
+
+The amplifier pairs keep working at 1.62 V. At ss_cold each input device
+runs in weak inversion at 1.55 uA with 0.67 V of V_GS, which leaves its tail
+0.14 V of V_DS (0.12 V at ss, 1.62 V, -30 C with low resistors) against a
+V_DSAT of 0.05 V. The level error at the five corners fell slightly, to
+6.2 mV at most, and the phase margins moved by under 1 degree.
+
+The boost pairs did not. A regular pfet_01v8 needs about 1.1 V of V_SG at
+ss_cold, so the pair's tail runs out of headroom once `sense_a` passes about
+0.5 V, well below vlow (0.68 V), and the boost let go about 0.5 us earlier
+than with the lvt pair. The held start took 8.69 us at ss_cold, 8.34 us at
+sf_hot and 6.58 us at tt. A wider or shorter pair (W = 64 or 128 um,
+L = 0.5 or 1 um) gained under 0.2 us, and vlow at 0.45 or 0.46 vdd gained
+nothing. An NMOS boost pair, which sources its current into the amplifier
+output through a PMOS mirror, gave only 4 uA at ss_cold because its tail
+sat at 0.08 V, and took 9.9 us.
+
+We kept the regular PMOS pair and widened the boost sink from three to
+seven fingers, so the amplifier output slews about twice as fast while the
+boost is on. The start-up time is back to 7.8 us at ss_cold and sf_hot.

@@ -67,3 +67,35 @@ The remaining time at ss_cold is spent before the boost can act. For about
 the inverter's coupling capacitors pulls the inverter PMOS gate about
 0.14 V above `pb_inv`, and the inverter loop amplifier does not pull
 `pb_inv` low enough to make up for it. `ip` sits at vdd during that time.
+
+Attempt 5: regular-Vt boost pair, seven-finger boost sink
+---------------------------------------------------------
+
+What changed from attempt 4: the boost pairs are pfet_01v8 of the same
+size, and each boost sink has seven fingers instead of three. The output
+loop amplifiers' input pairs are nfet_01v8.
+
+With the regular pair and three sink fingers, `signoff sim signoff/lna.toml
+function --samples 0` gave `startup_us` of 6.58 (tt), 8.69 (ss_cold) and
+8.34 us (sf_hot). Scratch held starts at ss_cold with the sink at five, seven
+and ten fingers took 8.09, 7.92 and 7.85 us, and a second boost tail finger
+with five sink fingers took 7.84 us for 17 uW more. Seven fingers cost no
+current.
+
+Figures, `signoff sim signoff/lna.toml function --samples 0`:
+
+======== ============ =================
+Corner   startup_us   startup_held_us
+======== ============ =================
+tt       5.95         5.95
+ss_cold  7.78         7.78
+ff_hot   5.43         4.73
+sf_hot   7.75         7.75
+fs_cold  4.55         4.55
+======== ============ =================
+
+Five mismatch samples at tt (`--samples 5`) took 5.85 to 6.03 us. The
+target is met everywhere, and ss_cold and sf_hot stay about 0.8 us above
+the 7 us aim. The time from about 6 us on goes to the last 0.3 V of `ip`,
+which the amplifier closes at its small-signal rate after the boost has let
+go.
