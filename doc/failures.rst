@@ -177,8 +177,9 @@ devices of the same size.
 The amplifier pairs keep working at 1.62 V. At ss_cold each input device
 runs in weak inversion at 1.55 uA with 0.67 V of V_GS, which leaves its tail
 0.14 V of V_DS (0.12 V at ss, 1.62 V, -30 C with low resistors) against a
-V_DSAT of 0.05 V. The level error at the five corners fell slightly, to
-6.2 mV at most, and the phase margins moved by under 1 degree.
+V_DSAT of 0.05 V. The level error fell slightly, to 5.9 mV at most over the
+five corners and 6.5 mV over the crossings, and the phase margins moved by
+under 1 degree.
 
 The boost pairs did not. A regular pfet_01v8 needs about 1.1 V of V_SG at
 ss_cold, so the pair's tail runs out of headroom once `sense_a` passes about
