@@ -165,3 +165,21 @@ below it had 338 mV. The replica's drop resistor (casp_res) went from
 L = 27 um to L = 21 um, which lifts `vcasp` by about 0.1 V. The smallest
 margin of any stack device is now 121 mV (ss_cold, PMOS) nominal and 96 mV
 over three sf_hot mismatch samples.
+
+Scratch decks without the kit's compatibility mode
+--------------------------------------------------
+
+The kit's ngspice start-up file sets ``ngbehavior=hsa``, which makes the
+BSIM4 models read W as the total width of ``nf`` fingers when the bin is
+chosen. Scratch decks copied from a ``signoff sim`` run and started with
+plain ``ngspice -b`` in another folder lose that setting, because it lives
+in the run's ``.spiceinit`` and not in the deck. Every device then sits in
+another bin.
+
+The ``iip2_diag`` deck at ss_cold read +12.5 dBm that way and +23.3 dBm with
+the setting, and +24.1 against +28.0 dBm at tt. The DC current in the TIA
+load moved from 108 to 118 uA. The PMOS unit sweep and the ss_cold current
+floor of the third IIP2 attempt were both run without it.
+
+A scratch deck now gets a copy of the run's ``.spiceinit`` beside it, and
+``Compatibility modes selected: hs a`` is checked at the top of its log.

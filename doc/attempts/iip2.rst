@@ -85,3 +85,71 @@ Open
 The levels of the ``iip2`` bench must move up to about -34 and -28 dBm, where
 the circuit's second harmonic dwarfs the kink at every corner except
 ss_cold, and the bias must hold the ss_cold current.
+
+Figures of the switch-DC copy
+-----------------------------
+
+The ``iip2_diag`` bench builds the core from its leaves and holds each
+switch off V_DS = 0 with a DC current, with tones at -52, -46 and -40 dBm
+and g1 to g4 fitted to the lower two. Every run below rose 11.5 to 12.7 dB
+per 6 dB over both steps, and g4 moved the second harmonic by under 0.2 dB.
+The figures come from ``signoff sim signoff/lna.toml iip2_diag`` on commit
+f124b25 with the unit PMOS at 100 um (20 fingers of 5 um).
+
+=========  =========  =================================================
+Corner     Nominal    Mismatch samples 1 to 6
+=========  =========  =================================================
+tt         +28.0      +28.2, +28.3, +30.5, +29.4, +26.8, +21.4
+ss_cold    +23.3      +19.3, +23.4, +22.4, +21.6, +25.2, +22.3
+ff_hot     +29.2
+sf_hot     +32.4      +23.3, +28.8, +27.9, +28.3, +31.9, +27.4
+fs_cold    +29.9      +29.0, +29.5, +32.3, +31.7, +27.9, +24.6
+=========  =========  =================================================
+
+All figures are in dBm. The ss_cold samples lie outside the sign-off rows
+and were run for information. The smallest figure is +19.3 dBm, so the
++13 dBm design aim holds with 6 dB to spare and no sizing was changed.
+
+Earlier figures of +24.1 dBm at tt and +12.5 dBm at ss_cold came from the
+same deck run by plain ``ngspice -b`` without the kit's ``ngbehavior=hsa``
+(see the design failures). Rerun that way, the deck gives +24.1 and +12.5
+dBm again, and with the kit's setting +28.0 and +23.3 dBm.
+
+Unit width and inverter current in the kit's mode
+-------------------------------------------------
+
+The PMOS unit width and the inverter current at ss_cold were swept again in
+copies of the ``iip2_diag`` deck with the kit's start-up settings. The unit
+width moves by whole 5 um fingers in every XP of gmA and gmB.
+
+==========  ===========  ================
+XP fingers  tt (dBm)     ss_cold (dBm)
+==========  ===========  ================
+18          +23.2        +15.0
+19          +29.0        +18.9
+20          +28.0        +23.3
+21          +22.9        +23.7
+22          +19.5        +19.8
+==========  ===========  ================
+
+The null lies near 19 fingers at tt and near 21 at ss_cold, so 20 fingers
+gives the best worst case of the two.
+
+The inverter current at ss_cold was moved with a DC source in series with
+``pb_inv`` at the inverter, which also moves the V_GS that gmA and gmB
+share.
+
+=====================  ==========
+Inverter current (mA)  IIP2 (dBm)
+=====================  ==========
+1.13                   +18.2
+1.26                   +21.5
+1.33                   +22.7
+1.41 (bias as is)      +23.3
+1.49                   +23.2
+1.56                   +22.6
+1.73                   +21.0
+=====================  ==========
+
+IIP2 stays above +18 dBm from 1.13 to 1.73 mA, so the 1.35 mA floor that
+the third attempt set for ss_cold is not needed.
