@@ -169,12 +169,14 @@ over three sf_hot mismatch samples.
 Scratch decks without the kit's compatibility mode
 --------------------------------------------------
 
-The kit's ngspice start-up file sets ``ngbehavior=hsa``, which makes the
-BSIM4 models read W as the total width of ``nf`` fingers when the bin is
-chosen. Scratch decks copied from a ``signoff sim`` run and started with
-plain ``ngspice -b`` in another folder lose that setting, because it lives
-in the run's ``.spiceinit`` and not in the deck. Every device then sits in
-another bin.
+The kit's ngspice start-up file sets ``ngbehavior=hsa``. With it, the
+binned models choose the bin by the finger width W/nf, and without it by
+the total width W, so every multi-finger device sits in another bin. In an
+operating point at tt, an nfet_01v8 of four 5 um fingers at L = 0.18 um
+carried 4.00 times the current of one finger with the setting and 3.91
+times without it. Scratch decks copied from a ``signoff sim`` run and
+started with plain ``ngspice -b`` in another folder lose the setting,
+because it lives in the run's ``.spiceinit`` and not in the deck.
 
 The ``iip2_diag`` deck at ss_cold read +12.5 dBm that way and +23.3 dBm with
 the setting, and +24.1 against +28.0 dBm at tt. The DC current in the TIA
