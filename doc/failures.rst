@@ -194,3 +194,23 @@ sat at 0.08 V, and took 9.9 us.
 We kept the regular PMOS pair and widened the boost sink from three to
 seven fingers, so the amplifier output slews about twice as fast while the
 boost is on. The start-up time is back to 7.8 us at ss_cold and sf_hot.
+
+Scratch decks without the kit's compatibility mode
+--------------------------------------------------
+
+The kit's ngspice start-up file sets ``ngbehavior=hsa``. With it, the
+binned models choose the bin by the finger width W/nf, and without it by
+the total width W, so every multi-finger device sits in another bin. In an
+operating point at tt, an nfet_01v8 of four 5 um fingers at L = 0.18 um
+carried 4.00 times the current of one finger with the setting and 3.91
+times without it. Scratch decks copied from a ``signoff sim`` run and
+started with plain ``ngspice -b`` in another folder lose the setting,
+because it lives in the run's ``.spiceinit`` and not in the deck.
+
+The ``iip2_diag`` deck at ss_cold read +12.5 dBm that way and +23.3 dBm with
+the setting, and +24.1 against +28.0 dBm at tt. The DC current in the TIA
+load moved from 108 to 118 uA. The PMOS unit sweep and the ss_cold current
+floor of the third IIP2 attempt were both run without it.
+
+A scratch deck now gets a copy of the run's ``.spiceinit`` beside it, and
+``Compatibility modes selected: hs a`` is checked at the top of its log.
