@@ -79,7 +79,9 @@ current. With the switch replaced by its 8.3 ohm on-resistance the same run
 read +17.4 dBm, which located the cause.
 
 We widened each switch to 800 um (4.1 ohm at ss_cold). The run then read
-+19.7 dBm at ss_cold, for 1.2 mS less transconductance at 960 MHz.
++19.7 dBm at ss_cold, for 1.2 mS less transconductance at 960 MHz. These
+scratch runs lacked the kit's compatibility mode (see the last note), so
+their figures compare the two switches and nothing more.
 
 Bench stand-in adding noise
 ---------------------------
@@ -88,7 +90,7 @@ The scratch bench first fed its reference V_GS straight into the ideal
 source that stands in for the inverter's bias loop. The reference device's
 channel noise then reached the PMOS gate, and NF read 3.6 dB at tt instead
 of 2.5 dB. Every stand-in now takes its inputs through a 1 s low-pass, and
-`.noise` lists no bench device among the largest contributors.
+``.noise`` lists no bench device among the largest contributors.
 
 Bias replicas after the core revision
 -------------------------------------
@@ -105,7 +107,7 @@ We made the inverter replica two PMOS fingers (1/30) compared through NMOS
 diodes of W/L 8 at L = 1 um, widened the reference resistor to 1.41 um, set
 the inverter current to 1.68 mA, and gave each trim sink about half the
 diode current. The spread over the same ten samples fell to 1.44 to
-1.79 mA, and `ip` and `in` stayed within 21 mV of vset.
+1.79 mA, and ``ip`` and ``in`` stayed within 21 mV of vset.
 
 Output loop amplifier offset
 ----------------------------
@@ -122,10 +124,10 @@ Floor of the loop outputs
 -------------------------
 
 A floor follower as wide as its own bias copy (W = 4 um, L = 1 um) held
-`a_ret` above the level that one mismatch sample needed, and `ip` sat 102 mV
+``a_ret`` above the level that one mismatch sample needed, and ``ip`` sat 102 mV
 above vset. The floor follower is now W = 1 um, L = 4 um, which keeps it
 off at the operating point at every corner but leaves the amplifier to slew
-`a_ret` from about 0.3 V at start-up.
+``a_ret`` from about 0.3 V at start-up.
 
 Boost threshold too close to vset
 ---------------------------------
@@ -133,7 +135,7 @@ Boost threshold too close to vset
 The first slew boost steered its tail into the amplifier's mirror diode
 whenever the sense node was below vlow, with no dead zone. With vlow at
 vdd/3 and the pair in moderate inversion, the pair still passed 20 to 70 nA
-at the operating point, and `ip` moved 4 mV at tt and 8 mV at sf_hot. Moving
+at the operating point, and ``ip`` moved 4 mV at tt and 8 mV at sf_hot. Moving
 vlow closer to vset, which the start-up needs, would have made this worse.
 An NMOS pair in the same place starved its tail at ss_cold and gave only
 1.6 uA of boost.
@@ -156,13 +158,18 @@ a V_GS/R share (about 22 uA of 56 uA at tt), and the target source has 7
 fingers instead of 12. The inverter current reads 1.66 (tt), 1.38
 (ss_cold), 2.15 (ff_hot), 1.58 (sf_hot) and 1.85 mA (fs_cold).
 
+The 1.35 mA need came from scratch runs without the kit's compatibility
+mode. With it, ``iip2_diag`` at ss_cold stays above +18 dBm from 1.13 to
+1.73 mA of inverter current, so the share now serves the flatness of gm
+over temperature, not IIP2.
+
 PMOS cascode margin at sf_hot
 -----------------------------
 
-With the stage current flatter over temperature, `vcasp` at sf_hot fell to
+With the stage current flatter over temperature, ``vcasp`` at sf_hot fell to
 0.13 V and left the PMOS cascode 56 mV of V_DS - V_DSAT, while the PMOS
 below it had 338 mV. The replica's drop resistor (casp_res) went from
-L = 27 um to L = 21 um, which lifts `vcasp` by about 0.1 V. The smallest
+L = 27 um to L = 21 um, which lifts ``vcasp`` by about 0.1 V. The smallest
 margin of any stack device is now 121 mV (ss_cold, PMOS) nominal and 96 mV
 over three sf_hot mismatch samples.
 
@@ -182,7 +189,7 @@ five corners and 6.5 mV over the crossings, and the phase margins moved by
 under 1 degree.
 
 The boost pairs did not. A regular pfet_01v8 needs about 1.1 V of V_SG at
-ss_cold, so the pair's tail runs out of headroom once `sense_a` passes about
+ss_cold, so the pair's tail runs out of headroom once ``sense_a`` passes about
 0.5 V, well below vlow (0.68 V), and the boost let go about 0.5 us earlier
 than with the lvt pair. The held start took 8.69 us at ss_cold, 8.34 us at
 sf_hot and 6.58 us at tt. A wider or shorter pair (W = 64 or 128 um,
@@ -208,8 +215,7 @@ started with plain ``ngspice -b`` in another folder lose the setting,
 because it lives in the run's ``.spiceinit`` and not in the deck.
 
 The ``iip2_diag`` deck at ss_cold read +12.5 dBm that way and +23.3 dBm with
-the setting, and +24.1 against +28.0 dBm at tt. The DC current in the TIA
-load moved from 108 to 118 uA. The PMOS unit sweep and the ss_cold current
+the setting, and +24.1 against +28.0 dBm at tt. The PMOS unit sweep and the ss_cold current
 floor of the third IIP2 attempt were both run without it.
 
 A scratch deck now gets a copy of the run's ``.spiceinit`` beside it, and

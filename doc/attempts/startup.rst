@@ -2,18 +2,18 @@ Start-up attempts
 =================
 
 The limit is 10 us from vdd at 90 percent to settled supply current and
-`ip` and `in` within 50 mV of their settled levels, for the ramped and the
+``ip`` and ``in`` within 50 mV of their settled levels, for the ramped and the
 held start at every corner.
 
 Attempt 1: first bias on the revised core
 -----------------------------------------
 
-Scratch copy of the function bench with `ip` and `in` saved: the held start
+Scratch copy of the function bench with ``ip`` and ``in`` saved: the held start
 settled in 10.7 us at tt, 19.5 us at ss_cold and 15.1 us at sf_hot. The
-ramped start at ss_cold ended its window with `ip` 467 mV below vset. The
-inverter loop needed about 3 us to pull `pb_inv` down, because `rfin` charges
+ramped start at ss_cold ended its window with ``ip`` 467 mV below vset. The
+inverter loop needed about 3 us to pull ``pb_inv`` down, because ``rfin`` charges
 through the PMOS gate coupling capacitors and the 9 uA error amplifier could
-not hold `pb_inv` against that current. Each output amplifier then slewed its
+not hold ``pb_inv`` against that current. Each output amplifier then slewed its
 output at about 0.07 V/us.
 
 Attempt 2: faster inverter loop, degenerated output amplifiers
@@ -23,12 +23,12 @@ What changed: inverter loop tail 28 uA, output amplifiers with 2.3 uA per
 side, 140 kohm between the sources and a 16 kohm zero resistor in series with
 the 40 pF capacitor.
 
-Figures, `signoff sim signoff/lna.toml function --samples 0` (supply current
+Figures, ``signoff sim signoff/lna.toml function --samples 0`` (supply current
 only): 7.65 us at tt, 10.2 us at ss_cold, 11.3 us at sf_hot, 5.0 us at
-ff_hot. With `ip` and `in` included (scratch bench), the held start took
+ff_hot. With ``ip`` and ``in`` included (scratch bench), the held start took
 10.1 us at tt, 13.3 us at ss_cold and 14.8 us at sf_hot. The inverter
 current now settles within about 1.5 us, and the rest is the output
-amplifier slewing `a_ret` up from about 0.3 V at 2.3 uA into 40 pF.
+amplifier slewing ``a_ret`` up from about 0.3 V at 2.3 uA into 40 pF.
 
 Attempt 3: twice the amplifier current, degenerated load, wider floor
 ---------------------------------------------------------------------
@@ -37,7 +37,7 @@ What changed from attempt 2: 4.7 uA per side, 40 kohm in each load source,
 floor follower W = 4 um, L = 1 um.
 
 Figures, scratch bench: held start 7.5 us at tt, 9.2 us at ss_cold and
-10.2 us at sf_hot, but `ip` and `in` settled 65 mV (tt) to 214 mV (sf_hot)
+10.2 us at sf_hot, but ``ip`` and ``in`` settled 65 mV (tt) to 214 mV (sf_hot)
 below vset, because the load resistors left the input device on the mirror
 side in triode at 1.62 V. Not adopted.
 
@@ -54,19 +54,19 @@ current near vset, so the boost sink carries under 0.3 nA at the operating
 point over every corner and the mismatch samples, and adds nothing to the
 loop gain or the offset.
 
-Figures, scratch bench with `ip` and `in` within 50 mV, held and ramped start:
+Figures, scratch bench with ``ip`` and ``in`` within 50 mV, held and ramped start:
 6.2 and 3.9 us at tt, 8.3 and 5.8 us at ss_cold, 5.0 and 5.4 us at ff_hot,
 7.5 and 4.8 us at sf_hot, 4.9 and 3.9 us at fs_cold. Five mismatch samples
-at tt took 6.2 to 6.4 us held. `signoff sim signoff/lna.toml function
---samples 0` gave `startup_us` of 6.31 (tt), 8.29 (ss_cold), 5.19 (ff_hot),
+at tt took 6.2 to 6.4 us held. ``signoff sim signoff/lna.toml function
+--samples 0`` gave ``startup_us`` of 6.31 (tt), 8.29 (ss_cold), 5.19 (ff_hot),
 7.78 (sf_hot) and 4.96 us (fs_cold). The target is met, but ss_cold and
 sf_hot stay above the 7 us aim.
 
 The remaining time at ss_cold is spent before the boost can act. For about
-2.5 us the inverter carries little current, because `rfin` charging through
+2.5 us the inverter carries little current, because ``rfin`` charging through
 the inverter's coupling capacitors pulls the inverter PMOS gate about
-0.14 V above `pb_inv`, and the inverter loop amplifier does not pull
-`pb_inv` low enough to make up for it. `ip` sits at vdd during that time.
+0.14 V above ``pb_inv``, and the inverter loop amplifier does not pull
+``pb_inv`` low enough to make up for it. ``ip`` sits at vdd during that time.
 
 Attempt 5: regular-Vt boost pair, seven-finger boost sink
 ---------------------------------------------------------
@@ -75,14 +75,14 @@ What changed from attempt 4: the boost pairs are pfet_01v8 of the same
 size, and each boost sink has seven fingers instead of three. The output
 loop amplifiers' input pairs are nfet_01v8.
 
-With the regular pair and three sink fingers, `signoff sim signoff/lna.toml
-function --samples 0` gave `startup_us` of 6.58 (tt), 8.69 (ss_cold) and
+With the regular pair and three sink fingers, ``signoff sim signoff/lna.toml
+function --samples 0`` gave ``startup_us`` of 6.58 (tt), 8.69 (ss_cold) and
 8.34 us (sf_hot). Scratch held starts at ss_cold with the sink at five, seven
 and ten fingers took 8.09, 7.92 and 7.85 us, and a second boost tail finger
 with five sink fingers took 7.84 us for 17 uW more. Seven fingers cost no
 current.
 
-Figures, `signoff sim signoff/lna.toml function --samples 0`:
+Figures, ``signoff sim signoff/lna.toml function --samples 0``:
 
 ======== ============ =================
 Corner   startup_us   startup_held_us
@@ -94,8 +94,8 @@ sf_hot   7.75         7.75
 fs_cold  4.55         4.55
 ======== ============ =================
 
-Five mismatch samples at tt (`--samples 5`) took 5.85 to 6.03 us. The
+Five mismatch samples at tt (``--samples 5``) took 5.85 to 6.03 us. The
 target is met everywhere, and ss_cold and sf_hot stay about 0.8 us above
-the 7 us aim. The time from about 6 us on goes to the last 0.3 V of `ip`,
+the 7 us aim. The time from about 6 us on goes to the last 0.3 V of ``ip``,
 which the amplifier closes at its small-signal rate after the boost has let
 go.
