@@ -34,11 +34,15 @@ clean:
 	rm -rf build
 
 # BENCHES AT TT
-BENCHES := ac noise dc loops stability spread function iip2 iip3
+BENCHES := ac noise dc loops stability spread function iip2 iip2_diag iip3
 .PHONY: sim test pytest signoff
 
+# Every bench runs even where one fails, since the iip2 row is refused on purpose.
 sim: netlists
-	for bench in $(BENCHES); do signoff sim signoff/lna.toml $$bench --corner tt --samples 0 || exit 1; done
+	failed=""; for bench in $(BENCHES); do \
+		signoff sim signoff/lna.toml $$bench --corner tt --samples 0 || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "benches with a missed or unmeasured row:$$failed"; exit 1; fi
 
 # CI
 pytest: netlists
