@@ -60,7 +60,7 @@ test: pytest signoff
 DIAGNOSTICS := diagnostics/lna_diag.toml
 DIAGNOSTICS_DIR := build/diagnostics
 SIGNOFF_CORNERS := tt ss_cold ff_hot sf_hot fs_cold
-CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_low_passives fast_high_passives
+CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_low_passives ff_hot_high_passives
 CROSSING_BENCHES := ac noise dc loops stability
 RUN_DIAGNOSTICS := python3 diagnostics/run.py --config $(DIAGNOSTICS)
 .PHONY: iip2-diag two-tone crossings
