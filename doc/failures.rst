@@ -214,3 +214,31 @@ floor of the third IIP2 attempt were both run without it.
 
 A scratch deck now gets a copy of the run's ``.spiceinit`` beside it, and
 ``Compatibility modes selected: hs a`` is checked at the top of its log.
+
+Output loops slow from above
+----------------------------
+
+At fast_high_passives the ramped start left `ip` 41 mV above its dc level
+at the end of the 20 us window. During the ramp the inverter current had
+not yet settled, so the gmA NMOS carried more than its final current, and
+loop a drove `a_ret` up to 1.51 V to match it with the PMOS. Once the
+inverter settled, `ip` rose to 1.42 V, where the PMOS stack leaves
+saturation. The amplifier's 150 kohm degeneration keeps it linear over
+about 0.35 V, so it brought `a_ret` back to 1.0 V at its small-signal rate
+of under 0.1 V/us, and only the rising boost could slew.
+
+We added a falling boost above vhigh = 0.58 vdd with its own bleed sink.
+Its first version discharged the compensation capacitor without a limit.
+In the held start `ip` sits at vdd for about 2 us while the inverter starts,
+and the boost then emptied the capacitor down to 0 V, below the floor that
+`a_ret` is held at. The held start took 8.49 us at ss_cold, 8.11 us at
+sf_hot and 8.31 us at fast_high_passives. A diode-connected device in
+series with the boost sink now stops it at one V_GS. With the 40 pF
+capacitor `in` still ended the ramped run 4.4 mV below its dc level at
+fast_high_passives, because loop b reaches only 110 kHz of unity gain there.
+The capacitor is now 30 pF, which raises the lowest phase margin to 56
+degrees at slow_cold.
+
+Splitting the upper half of the vset divider for the vhigh tap moved vset
+down by about 2 mV, because each half now has two resistors and the same
+number of contact heads. The level error is unchanged.

@@ -99,3 +99,56 @@ target is met everywhere, and ss_cold and sf_hot stay about 0.8 us above
 the 7 us aim. The time from about 6 us on goes to the last 0.3 V of `ip`,
 which the amplifier closes at its small-signal rate after the boost has let
 go.
+
+Attempt 6: falling boost, 30 pF compensation
+--------------------------------------------
+
+At fast_high_passives (ff, 1.98 V, 110 C, resistors and capacitors high)
+the ramped start drove `ip` down to 0.24 V at 6 us and then up to 1.42 V at
+12 us, and `ip` still read 1.02 V at 19.9 us against 0.988 V at the
+operating point. The 8.5 us of `startup_us` only held because the figure
+takes the end of the window as its settled level. The rising boost acts
+only below vlow, so nothing sped up the recovery from above.
+
+What changed from attempt 5:
+
+- The vset divider has a second tap, vhigh at 0.58 vdd.
+- Each output loop has a falling boost. An nfet_01v8 pair (W = 32 um,
+  L = 1 um, 4.6 uA tail) compares the sense node with vhigh. A PMOS mirror
+  copies the current of the device on the sense side into a 1.2 uA bleed
+  sink, and the excess is mirrored seven times into a sink that discharges
+  the compensation capacitor.
+- A diode-connected nfet_01v8 in series with that sink lets go once the
+  capacitor node falls to one V_GS.
+- The compensation capacitor is 30 pF instead of 40 pF, and the zero
+  resistor is 23 um long instead of 17 um, so the zero stays near 250 kHz.
+
+Figures, `signoff sim ... function --samples 0` and `signoff sim ... dc
+--samples 0`, with `ip` and `in` taken as the mean of the last 1 us of the
+ramped run against the dc bench:
+
+===================== ======== ======== ============ ============
+Corner                ramp us  held us  ip - dc, mV  in - dc, mV
+===================== ======== ======== ============ ============
+tt                    3.44     5.52     +0.03        -0.07
+ss_cold               4.49     7.23     -0.06        -0.21
+ff_hot                2.66     4.34     +0.05        -0.05
+sf_hot                4.75     7.22     +0.64        -0.96
+fs_cold               2.62     4.27     -0.01        -0.01
+slow_cold             3.67     5.75     -0.01        -0.02
+fast_hot_low_supply   3.06     4.61     +0.10        -0.10
+slow_low_passives     2.86     4.45     -0.01        -0.01
+fast_high_passives    4.69     7.20     +2.33        -2.59
+===================== ======== ======== ============ ============
+
+At fast_high_passives `ip` now peaks at 1.29 V at 10.5 us and is within
+50 mV of its operating point 3.9 us after vdd crosses 90 percent. Ten
+mismatch samples at tt took 5.40 to 5.65 us, and each sample ended within
+0.1 mV of its own dc level. The boost sinks carry under 2 pA at 27 C and
+under 0.35 nA at 110 C at the operating point, which is their channel
+leakage, over the corners and 16 mismatch samples.
+
+The slowest part left is the linear tail of loop b at
+fast_high_passives. The rising boost lets go about 110 mV below vset at
+1.98 V, and from there the loop closes at about 160 kHz of unity gain, so
+`in` ends the window 2.6 mV below its dc level.
