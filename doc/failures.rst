@@ -236,8 +236,8 @@ sf_hot and 8.31 us at fast_high_passives. A diode-connected device in
 series with the boost sink now stops it at one V_GS. With the 40 pF
 capacitor `in` still ended the ramped run 4.4 mV below its dc level at
 fast_high_passives, because loop b reaches only 110 kHz of unity gain there.
-The capacitor is now 30 pF, which raises the lowest phase margin to 56
-degrees at slow_cold.
+The capacitor is now 30 pF, which lowers the smallest phase margin to 56
+degrees (loop b at slow_cold, 71 degrees before).
 
 Splitting the upper half of the vset divider for the vhigh tap moved vset
 down by about 2 mV, because each half now has two resistors and the same

@@ -141,7 +141,7 @@ slow_low_passives     2.86     4.45     -0.01        -0.01
 fast_high_passives    4.69     7.20     +2.33        -2.59
 ===================== ======== ======== ============ ============
 
-At fast_high_passives `ip` now peaks at 1.29 V at 10.5 us and is within
+At fast_high_passives `ip` now peaks at 1.35 V at 10.6 us and is within
 50 mV of its operating point 3.9 us after vdd crosses 90 percent. Ten
 mismatch samples at tt took 5.40 to 5.65 us, and each sample ended within
 0.1 mV of its own dc level. The boost sinks carry under 2 pA at 27 C and
