@@ -230,8 +230,8 @@ of under 0.1 V/us, and only the rising boost could slew.
 We added a falling boost above vhigh = 0.58 vdd with its own bleed sink.
 Its first version discharged the compensation capacitor without a limit.
 In the held start `ip` sits at vdd for about 2 us while the inverter starts,
-and the boost then emptied the capacitor down to 0 V, below the floor that
-`a_ret` is held at. The held start took 8.49 us at ss_cold, 8.11 us at
+and the boost then discharged the capacitor to 0.03 V at ss_cold, against
+0.33 V without it, although the floor still held `a_ret` at 0.22 V. The held start took 8.49 us at ss_cold, 8.11 us at
 sf_hot and 8.31 us at fast_high_passives. A diode-connected device in
 series with the boost sink now stops it at one V_GS. With the 40 pF
 capacitor `in` still ended the ramped run 4.4 mV below its dc level at
