@@ -97,9 +97,10 @@ diode current behind ``pb_a`` or ``pb_b``. The diode is one finger of the
 unit's PMOS with its cascode on ``vcasp``, so it works at the stage's own
 V_SD. About half the diode current comes from a fixed sink and half from the
 trim sink that the amplifier drives, which covers the mismatch between the
-diode and the stage. 40 pF with a 16 kohm zero resistor makes the amplifier's
-pole dominant. A slew boost with a dead zone speeds the start, and a floor
-keeps the amplifier output off 0 V. ``vcasn`` and ``vcasp`` come from replicas
+diode and the stage. 30 pF with a zero resistor near 250 kHz makes the
+amplifier's pole dominant. Two slew boosts, each with a dead zone, speed the
+loop while the sense node is below 0.42 vdd or above 0.58 vdd, and carry no
+current near ``vset``. A floor keeps the amplifier output off 0 V. ``vcasn`` and ``vcasp`` come from replicas
 of the NMOS and PMOS cascodes at the stage's current density over a
 res_high_po drop, so they follow the stack's own V_GS and body effect.
 
