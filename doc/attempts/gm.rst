@@ -54,8 +54,13 @@ sf_hot     1.50 mA          34.6 mS at 1.65 mA, 36.7 mS at 1.86 mA
 fs_cold    1.33 mA          33.1 mS at 1.34 mA, 36.8 mS at 1.63 mA
 =========  ===============  ==========================================
 
-Open
-----
+Result
+------
 
-The core meets 33 mS at every corner once the bias delivers the currents
-above. That is for the bias to show with the real loops.
+With the bias's inverter current loop (a replica of two inverter PMOS
+fingers at the inverter's V_SD, fed a PTAT and a V_GS/R share) the ``ac``
+bench reads 38.1 mS at tt, 37.1 mS at ss_cold, 36.5 mS at ff_hot, 35.5 mS at
+sf_hot, 40.0 mS at fs_cold and 35.5 mS at ff_hot_high_passives, and 36.7 to
+39.3 mS over ten mismatch samples at tt (``signoff sim signoff/lna.toml ac``
+at each corner, and with ``--samples 10`` at tt). The row is met on the
+schematic with at least 5.5 mS to spare, and the power at tt is 14.4 mW.

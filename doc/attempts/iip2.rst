@@ -79,12 +79,16 @@ two runs with the Rx tone inverted, 333 ns coherent window, switches without
 DC) the IM2 referred to the input is -78.3 dBm, so IIP2 is +22.3 dBm, with
 the Rx gain compressed to 35.0 mS.
 
-Open
-----
+Where it went next
+------------------
 
-The levels of the ``iip2`` bench must move up to about -34 and -28 dBm, where
-the circuit's second harmonic dwarfs the kink at every corner except
-ss_cold, and the bias must hold the ss_cold current.
+The figures above came from scratch runs without the kit's compatibility
+mode (see the design failures). Run through ``signoff sim``, no set of
+levels from -52 to -16 dBm gives the ``iip2`` bench a square law at every
+corner, because the switch kink sets the second harmonic below about
+-34 dBm and g4 above it (``doc/linearity.rst``). The ``iip2`` rows therefore
+stay open with a reason that names the kit's charge partition, and the
+switch-DC copy, at -52, -46 and -40 dBm, is signed off as our own rows.
 
 Figures of the switch-DC copy
 -----------------------------
