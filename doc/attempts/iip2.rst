@@ -157,3 +157,31 @@ Inverter current (mA)  IIP2 (dBm)
 
 IIP2 stays above +18 dBm from 1.13 to 1.73 mA, so the 1.35 mA floor that
 the third attempt set for ss_cold is not needed.
+
+Attempt 4: lower levels for samples at the null
+-----------------------------------------------
+
+Over six mismatch samples at sf_hot, ``iip2_diag`` refuses samples 2 and 3
+(``signoff sim signoff/lna.toml iip2_diag --corner sf_hot --samples 6``).
+Their g2 is 0.13 and 0.19 mA/V^2 against 2.7 to 4.3 mA/V^2 in the others,
+so they sit almost on the gm2 null, and at -40 dBm g4 lifts or lowers their
+second harmonic by 3.6 and 3.4 dB. The diagnostic run of the same deck
+(``iip2_diag_window``) reads +52.7 and +49.2 dBm for them.
+
+What changed: the same two samples were run with the levels moved down, in
+copies of their decks with the run's ``.spiceinit``.
+
+Figures (HD2 slopes in dB per 6 dB, then IIP2 from the lower pair):
+
+===========================  ==========================  ==========================
+Levels, dBm                  Sample 2                    Sample 3
+===========================  ==========================  ==========================
+-58, -52, -46                11.0, 14.6, +49.8 dBm       8.9, 9.3, +46.0 dBm
+-64, -58, -52                8.1, 11.0, +45.3 dBm        7.7, 8.9, +41.5 dBm
+===========================  ==========================  ==========================
+
+Below -52 dBm a term that grows with the amplitude appears in both, so no
+level set gives them a square law, while a normal sample (sample 1) stays
+inside the window from -64 to -40 dBm (+24.9 to +25.8 dBm). Every reading of
+the two samples lies above +41 dBm. The row stays open for these two
+samples, with this reason, in ``signoff/pending``.
