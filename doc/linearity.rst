@@ -67,38 +67,42 @@ the ``iip2`` deck with its figures printed where the row refuses them):
      - ``iip2_diag``: HD2 slopes
      - ``iip2_diag``: IIP2, dBm
    * - tt
-     - 5.27, 4.71
+     - 5.26, 4.70
      - +5.9
      - 12.04, 11.83
      - +28.0
    * - ss_cold
-     - 6.15, 6.52
+     - 6.15, 6.51
      - -1.2
      - 12.09, 12.48
      - +23.2
    * - ff_hot
-     - 6.01, 6.32
+     - 6.02, 6.31
      - +6.3
-     - 12.19, 11.85
+     - 12.15, 11.90
      - +29.2
    * - sf_hot
      - 6.03, 6.08
      - -0.1
-     - 11.68, 11.86
-     - +32.7
+     - 11.64, 11.88
+     - +32.4
    * - fs_cold
-     - 4.97, 4.58
+     - 4.95, 4.54
      - +11.3
-     - 12.06, 11.71
+     - 12.06, 11.70
      - +29.9
 
 Over six mismatch samples (``signoff sim signoff/lna.toml iip2_diag
---corner C --samples 6``) the ``iip2_diag`` figure ranges from +23.8 to
-+30.0 dBm at tt, +24.5 to +36.5 dBm at ``sf_hot`` and +24.9 to +31.2 dBm at
-``fs_cold``, with every sample inside the square-law window. The worst case
-over corners and samples, +23.2 dBm at ``ss_cold``, leaves 13 dB over the
-+10 dBm limit and 10 dB over our +13 dBm aim. The six ``iip2`` samples at
-tt were all refused, with HD2 rising about 6 dB per 6 dB.
+--corner C --samples 6``) the ``iip2_diag`` figure ranges from +25.6 to
++29.0 dBm at tt and +27.8 to +30.7 dBm at ``fs_cold``. At ``sf_hot`` four
+samples read +21.8 to +40.7 dBm, and samples 2 and 3 are refused: they sit on
+the gm2 null (g2 of 0.13 and 0.19 mA/V^2, about +50 dBm), so g4 moves their
+second harmonic by more than 3 dB at -40 dBm, and lower levels give no square
+law either (IIP2 attempt 4). That row stays open for those two samples. The
+worst measured case over the five corners and the samples, +21.8 dBm, leaves
+11.8 dB over the +10 dBm limit and 8.8 dB over our +13 dBm aim. The six
+``iip2`` samples at tt were all refused, with HD2 rising about 6 dB per
+6 dB.
 
 Scratch decks copied out of a run must keep the run's ``.spiceinit``: without
 the kit's ``ngbehavior=hsa`` the same ``iip2_diag`` deck read +12.5 dBm at
