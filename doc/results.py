@@ -70,6 +70,7 @@ def main():
     parser.add_argument("run", help="the sign-off run's folder, for example build/signoff/lna")
     parser.add_argument("--configuration", default="signoff/lna.toml")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--named", required=True, help="the run, as the README names it under the table")
     arguments = parser.parse_args()
     try:
         table = results_table(arguments.run, arguments.configuration)
@@ -79,7 +80,7 @@ def main():
             raise ResultsError(f"{readme}: no single pair of result markers")
         head, rest = text.split(BEGIN)
         _, tail = rest.split(END)
-        readme.write_text(f"{head}{BEGIN}\n{table}\n{END}{tail}")
+        readme.write_text(f"{head}{BEGIN}\n{table}\n\nRun: {arguments.named}.\n{END}{tail}")
     except (OSError, KeyError, ValueError, ResultsError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,62 @@
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "doc"))
+import results  # noqa: E402
+
+GM_ABOUT = "differential output current per volt of source open-circuit voltage at 729 MHz, core extracted"
+README = "# IP\n\n" + results.BEGIN + "\nold table\n" + results.END + "\n\nrest\n"
+
+
+def write_run(folder, table_rows, values):
+    spec = folder / "spec"
+    spec.mkdir(parents=True)
+    lines = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
+    lines += table_rows
+    (spec / "table.md").write_text("\n".join(lines) + "\n")
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(f"{row}\n" for row in values))
+
+
+def run(folder, readme):
+    command = [sys.executable, str(ROOT / "doc" / "results.py"), str(folder), "--readme", str(readme),
+               "--configuration", "signoff/lna.toml", "--named", "a test run"]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+
+def test_known_table(tmp_path):
+    write_run(tmp_path / "run", [f"| {GM_ABOUT} | at least 30 | 35.48 | mS | sf_hot | 35.48 | 40.01 | met on the schematic |"],
+              ["gm,tt,38.0562,mS,schematic", "gm,sf_hot,35.481,mS,schematic"])
+    readme = tmp_path / "README.md"
+    readme.write_text(README)
+    result = run(tmp_path / "run", readme)
+    assert result.returncode == 0, result.stderr
+    text = readme.read_text()
+    assert f"| {GM_ABOUT} (`gm`) | at least 30 mS | 38.06 mS | 35.48 mS | sf_hot | met on the schematic |" in text
+    assert "old table" not in text and text.endswith("\n\nrest\n") and "Run: a test run." in text
+
+
+def test_unknown_row_fails(tmp_path):
+    write_run(tmp_path / "run", ["| a row nobody wrote | at least 1 | 2 | mS | tt | 2 | 2 | met |"], [])
+    readme = tmp_path / "README.md"
+    readme.write_text(README)
+    assert run(tmp_path / "run", readme).returncode != 0
+    assert readme.read_text() == README
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no markers"])
+def test_damaged_input_fails(tmp_path, damage):
+    write_run(tmp_path / "run", [f"| {GM_ABOUT} | at least 30 | 35.48 | mS | sf_hot | 35.48 | 40.01 | met |"],
+              ["gm,tt,38.0562,mS,schematic"])
+    readme = tmp_path / "README.md"
+    readme.write_text(README)
+    if damage == "missing":
+        (tmp_path / "run" / "spec" / "values.csv").unlink()
+    elif damage == "garbled":
+        (tmp_path / "run" / "spec" / "table.md").write_text("| Row | Limit |\n|---|---|\n| one | two | three |\n")
+    else:
+        readme.write_text("# IP\n")
+    assert run(tmp_path / "run", readme).returncode != 0

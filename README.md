@@ -39,7 +39,7 @@ The design choices and the runs behind them are in `doc/design.rst`.
 
 The table is written by `python3 doc/results.py build/signoff/lna` from the
 `spec/table.md` and `spec/values.csv` of one `signoff run
-signoff/lna.toml`, named below it, on the schematic netlists (no block is
+signoff/lna.toml`, named under it, on the schematic netlists (no block is
 drawn yet, so nothing here is extracted). "tt" is typical process at 1.8 V
 and 27 C, and "Worst" is the worst value over every corner or sample that the
 row runs. The `iip2` rows are open because the kit's switch model, not the
