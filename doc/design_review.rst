@@ -54,7 +54,8 @@ was added all the same.
        legs, so each output PMOS carries its own NMOS current. Power counts
        every source, and each output's DC current is printed.
      - ``power``; ``idc_outp_ua`` and ``idc_outn_ua`` printed by ``function``
-       at every corner
+       at every corner. The replica legs failed over mismatch and gave way
+       to AC coupling and output loops (R3-1).
    * - 4
      - S11 taken as 2 v(rfin)/v_s - 1 counts the DC block as part of the IP. A
        50 ohm and 3 pF input behind 10 pF reads -11.3 dB where the true value

@@ -14,7 +14,8 @@ class ResultsError(Exception):
 
 
 def rows_by_about(configuration):
-    """Row names keyed by their 'about' text, from a configuration and the files it includes."""
+    """Row names keyed by their 'about' text, in the order of each file, from a configuration and
+    the files it includes. Two rows may share a text, so each key holds a list."""
     names = {}
     pending = [Path(configuration)]
     while pending:
@@ -22,7 +23,7 @@ def rows_by_about(configuration):
         if "include" in data:
             pending.append(Path(data["include"]))
         for spec in data.get("spec", []):
-            names[spec["about"]] = spec["name"]
+            names.setdefault(spec["about"], []).append(spec["name"])
     return names
 
 
@@ -55,9 +56,9 @@ def results_table(run, configuration):
     typical = typical_values(spec / "values.csv")
     lines = ["| Figure | Limit | tt | Worst | Where | Status |", "|---|---|---|---|---|---|"]
     for row in read_table(spec / "table.md"):
-        name = names.get(row["Row"])
-        if name is None:
+        if not names.get(row["Row"]):
             raise ResultsError(f"no row of {configuration} is about '{row['Row']}'")
+        name = names[row["Row"]].pop(0)
         unit = row["Unit"]
         tt = f"{float(typical[name]):.4g} {unit}" if name in typical else ""
         worst = f"{row['Worst']} {unit}" if row["Worst"] else ""

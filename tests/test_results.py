@@ -39,6 +39,21 @@ def test_known_table(tmp_path):
     assert "old table" not in text and text.endswith("\n\nrest\n") and "Run: a test run." in text
 
 
+def test_rows_sharing_a_text_keep_their_order(tmp_path):
+    about = "whole IP powered up from 0 V, then transconductance of a 729 MHz tone"
+    write_run(tmp_path / "run", [f"| {about} | at least 30 | 38.0 | mS | tt | 38.0 | 38.0 | met |",
+                                 f"| {about} | at least 30 | 35.42 | mS | sf_hot | 35.42 | 39.96 | met |"],
+              ["function_tt,tt,38.002,mS,schematic", "function,tt,38.002,mS,schematic",
+               "function,sf_hot,35.421,mS,schematic"])
+    readme = tmp_path / "README.md"
+    readme.write_text(README)
+    result = run(tmp_path / "run", readme)
+    assert result.returncode == 0, result.stderr
+    text = readme.read_text()
+    assert text.index("(`function_tt`) | at least 30 mS | 38 mS | 38.0 mS | tt |") < text.index(
+        "(`function`) | at least 30 mS | 38 mS | 35.42 mS | sf_hot |")
+
+
 def test_unknown_row_fails(tmp_path):
     write_run(tmp_path / "run", ["| a row nobody wrote | at least 1 | 2 | mS | tt | 2 | 2 | met |"], [])
     readme = tmp_path / "README.md"
