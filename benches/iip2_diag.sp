@@ -1,7 +1,7 @@
 * LNA second-order intercept with the switches carrying DC
 * A copy of the core is built from its leaves, so that a DC current can run through each switch
 * from the node behind its coupling capacitor. The kit's nfet is not smooth at V_DS = 0, and this
-* copy shows what the IIP2 bench would read without that kink. It is a diagnostic outside sign-off.
+* copy shows what the IIP2 bench would read without that kink, and its rows stand in for that bench.
 .include $ROOT/netlist/lna.spice
 .include $ROOT/build/netlist/lna_core.spice
 

@@ -65,6 +65,8 @@ when gmB/gmA = 1 + Rf/Rs, which is 10.5 for 475 ohm. An ``.ac`` run at tt
 i(vln)/v(rfin) against i(vlp)/v(x)) gives 83.2 mS against 8.17 mS, a ratio of
 10.19 at 176.8 degrees, where 180 degrees is exact cancellation. The residue
 is about 6 % of the inverter's noise voltage, so about 24 dB of it cancels.
+The same run over the ten mismatch samples of the ``ac`` bench at tt gives
+ratios from 9.94 to 10.46 at 175.4 to 179.1 degrees.
 
 A smaller ratio buys transconductance cheaply, because gmA's current is
 worth |Av|, about 7.8, times as much as gmB's. We did not take it, because

@@ -210,7 +210,7 @@ revised plan. No requirement was eased.
      - serious
      - Every feedback loop of the bias has a Tian probe and a phase margin
        row at every corner.
-     - ``loop_a_pm``, ``loop_b_pm``, ``ref_loop_gain``
+     - ``loop_a_pm``, ``loop_b_pm``, ``loop_inv_pm``, ``ref_loop_gain``
    * - R3-7
      - The gmB/gmA ratio was 8.9 at -8.8 degrees against 11.2 needed, because
        the PMOS widths stood 1 to 7.7, gmA ran at another V_DS and Rf was 0.7

@@ -78,8 +78,8 @@ Each feedback loop of ``lna_bias`` has a Tian probe, and the ``loops`` bench
 takes its loop gain from 1 kHz to 10 GHz with a voltage and a current
 injection. Output loops a and b must keep 45 degrees at every corner. The
 beta multiplier is a positive feedback loop, whose gain at the operating
-point must stay below 1. The inverter current loop has no row of the
-specification and is printed alongside.
+point must stay below 1. The inverter current loop has its own margin row
+as well.
 
 .. list-table::
    :header-rows: 1

@@ -89,6 +89,11 @@ records what was tried for each missed row.
 | ff_hot | ff | 1.98 V | 110 C | low |
 | sf_hot | sf | 1.62 V | 110 C | high |
 | fs_cold | fs | 1.98 V | -30 C | low |
+| ff_hot_high_passives | ff | 1.98 V | 110 C | high |
+
+The last corner is a crossing of the specification's ranges that once broke
+the output loops (`doc/crossings.rst`), kept so that every row runs there
+too.
 
 Runs outside CI, with their records:
 
