@@ -181,7 +181,12 @@ Levels, dBm                  Sample 2                    Sample 3
 ===========================  ==========================  ==========================
 
 Below -52 dBm a term that grows with the amplitude appears in both, so no
-level set gives them a square law, while a normal sample (sample 1) stays
-inside the window from -64 to -40 dBm (+24.9 to +25.8 dBm). Every reading of
+level set gives them a square law. Part of it is the same charge-partition
+kink in the MOS decoupling capacitors, which sit at V_DS = 0 with the supply
+ripple on their gate: with ``lna_decap`` replaced by a plain 27 pF in a
+scratch copy, sample 2 read 13.6 and 13.1 dB per 6 dB at -64, -58 and
+-52 dBm, still outside the window because g4 then shows. A normal sample
+(sample 1) stays inside the window from -64 to -40 dBm (+24.9 to
++25.8 dBm). Every reading of
 the two samples lies above +41 dBm. The row stays open for these two
 samples, with this reason, in ``signoff/pending``.
