@@ -63,12 +63,13 @@ The design choices and the runs behind them are in `doc/design.rst`.
 | smallest V_DS - V_DSAT of the gmA and gmB stacks at ff, 110 C and 1.62 V (`headroom_low_supply`) | at least 50 mV |  | 96.945 mV | ff_hot vdd=1.62 | met on the schematic |
 | phase margin of the output loop of gmA, Tian's probe inside lna_bias (`loop_a_pm`) | at least 45 deg | 86.16 deg | 68.889 deg | ss_cold | met on the schematic |
 | phase margin of the output loop of gmB, Tian's probe inside lna_bias (`loop_b_pm`) | at least 45 deg | 81.77 deg | 56.606 deg | ss_cold | met on the schematic |
+| phase margin of the inverter current loop, Tian's probe inside lna_bias (`loop_inv_pm`) | at least 45 deg | 104.1 deg | 103.24 deg | fs_cold | met on the schematic |
 | loop gain of the beta multiplier at its operating point, a positive feedback loop (`ref_loop_gain`) | at most 1 V/V | 0.3486 V/V | 0.36051 V/V | ss_cold | met on the schematic |
 | phase margin of the Rf loop from the closed-loop poles of the open-input impedance, no loop broken (`stability_pm_zin`) | at least 45 deg | 61.31 deg | 61.171 deg | ss_cold | met on the schematic |
 | IIP2 at 729 MHz from single tones, each switch held off V_DS = 0 by a DC current in the bench (`iip2_diag`) | at least 10 dBm | 27.96 dBm | 10.939 dBm | ff_hot_high_passives | met on the schematic |
 | IIP2 with the switches held off V_DS = 0, over mismatch at tt, sf and fs (`iip2_diag_mismatch`) | at least 10 dBm |  |  |  | not measured |
 
-Run: `signoff run signoff/lna.toml` inside `.ci/run` on commit 6df021b, in a fresh clone with an empty HOME.
+Run: `signoff run signoff/lna.toml` inside `.ci/run` on commit c20c280, in a fresh clone with an empty HOME.
 <!-- end of results -->
 
 The table is written by `python3 doc/results.py build/signoff/lna` from the
