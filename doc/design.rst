@@ -113,7 +113,7 @@ analysis but the loops bench's AC runs.
 Supply and power
 ----------------
 
-The whole IP draws 14.42 mW at tt (sim, ``function``), of which the bias
+The whole IP draws 14.43 mW at tt (sim, ``function``), of which the bias
 takes about 0.26 mA. Over ten mismatch samples at tt the power spreads from
-13.7 to 16.1 mW, mostly through the inverter replica's mismatch. The power
-limit is judged at the nominal tt point only.
+13.4 to 15.2 mW (``--samples 10``), mostly through the inverter replica's
+mismatch. The power limit is judged at the nominal tt point only.
