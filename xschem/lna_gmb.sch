@@ -12,6 +12,36 @@ C {devices/ipin.sym} -700 -240 0 0 {name=p5 lab=vcasn}
 C {devices/ipin.sym} -700 -200 0 0 {name=p6 lab=vcasp}
 C {devices/iopin.sym} -660 -160 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -660 -120 0 0 {name=p8 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -600 0 0 0 {name=C1 model=cap_mim_m3_1 W=29.4 L=29.4 MF=1 spiceprefix=X}
+N -600 -30 -600 -50 {lab=in}
+C {devices/lab_pin.sym} -600 -50 0 1 {name=l1000 lab=in}
+N -600 30 -600 50 {lab=gp}
+C {devices/lab_pin.sym} -600 50 0 1 {name=l1001 lab=gp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -750 0 0 0 {name=C2 model=cap_mim_m3_1 W=29.4 L=29.4 MF=1 spiceprefix=X}
+N -750 -30 -750 -50 {lab=in}
+C {devices/lab_pin.sym} -750 -50 0 1 {name=l1002 lab=in}
+N -750 30 -750 50 {lab=gp}
+C {devices/lab_pin.sym} -750 50 0 1 {name=l1003 lab=gp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -900 0 0 0 {name=C3 model=cap_mim_m3_1 W=29.4 L=29.4 MF=1 spiceprefix=X}
+N -900 -30 -900 -50 {lab=in}
+C {devices/lab_pin.sym} -900 -50 0 1 {name=l1004 lab=in}
+N -900 30 -900 50 {lab=gp}
+C {devices/lab_pin.sym} -900 50 0 1 {name=l1005 lab=gp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1050 0 0 0 {name=C4 model=cap_mim_m3_1 W=29.4 L=29.4 MF=1 spiceprefix=X}
+N -1050 -30 -1050 -50 {lab=in}
+C {devices/lab_pin.sym} -1050 -50 0 1 {name=l1006 lab=in}
+N -1050 30 -1050 50 {lab=gp}
+C {devices/lab_pin.sym} -1050 50 0 1 {name=l1007 lab=gp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1200 0 0 0 {name=C5 model=cap_mim_m3_1 W=29.4 L=29.4 MF=1 spiceprefix=X}
+N -1200 -30 -1200 -50 {lab=in}
+C {devices/lab_pin.sym} -1200 -50 0 1 {name=l1008 lab=in}
+N -1200 30 -1200 50 {lab=gp}
+C {devices/lab_pin.sym} -1200 50 0 1 {name=l1009 lab=gp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1350 0 0 0 {name=C6 model=cap_mim_m3_1 W=29.4 L=29.4 MF=1 spiceprefix=X}
+N -1350 -30 -1350 -50 {lab=in}
+C {devices/lab_pin.sym} -1350 -50 0 1 {name=l1010 lab=in}
+N -1350 30 -1350 50 {lab=gp}
+C {devices/lab_pin.sym} -1350 50 0 1 {name=l1011 lab=gp}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=P1
 L=0.15
 W=100
@@ -980,26 +1010,6 @@ N 2980 750 2960 750 {lab=in}
 C {devices/lab_pin.sym} 2960 750 0 0 {name=l175 lab=in}
 N 3020 750 3130 750 {lab=vss}
 C {devices/lab_pin.sym} 3130 750 0 1 {name=l176 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -600 0 0 0 {name=C1 model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
-N -600 -30 -600 -50 {lab=in}
-C {devices/lab_pin.sym} -600 -50 0 1 {name=l177 lab=in}
-N -600 30 -600 50 {lab=gp}
-C {devices/lab_pin.sym} -600 50 0 1 {name=l178 lab=gp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -900 0 0 0 {name=C2 model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
-N -900 -30 -900 -50 {lab=in}
-C {devices/lab_pin.sym} -900 -50 0 1 {name=l179 lab=in}
-N -900 30 -900 50 {lab=gp}
-C {devices/lab_pin.sym} -900 50 0 1 {name=l180 lab=gp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1200 0 0 0 {name=C3 model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
-N -1200 -30 -1200 -50 {lab=in}
-C {devices/lab_pin.sym} -1200 -50 0 1 {name=l181 lab=in}
-N -1200 30 -1200 50 {lab=gp}
-C {devices/lab_pin.sym} -1200 50 0 1 {name=l182 lab=gp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1500 0 0 0 {name=C4 model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
-N -1500 -30 -1500 -50 {lab=in}
-C {devices/lab_pin.sym} -1500 -50 0 1 {name=l183 lab=in}
-N -1500 30 -1500 50 {lab=gp}
-C {devices/lab_pin.sym} -1500 50 0 1 {name=l184 lab=gp}
 C {sky130_fd_pr/res_high_po_0p35.sym} -600 250 0 0 {name=R1
 L=20
 model=res_high_po_0p35
@@ -1027,6 +1037,6 @@ T {cascodes on vcasp} -20 320 0 0 0.3 0.3 {}
 T {cascodes on vcasn, wide for a low V_DSAT} -20 570 0 0 0.3 0.3 {}
 T {11 NMOS units of 20 um, 5.2 mA at tt} -20 820 0 0 0.3 0.3 {}
 T {Keep one instance per device and unit, because m= would give the units one mismatch draw.} -20 845 0 0 0.3 0.3 {}
-T {10.4 pF, 10x the PMOS row gate, top plate on in} -620 70 0 0 0.3 0.3 {}
+T {10.5 pF in six parts, 10x the PMOS row gate, top plate on in} -620 70 0 0 0.3 0.3 {}
 T {bias feed, 21 kohm} -620 320 0 0 0.3 0.3 {}
 T {sense, 50 kohm to the output loop} -620 570 0 0 0.3 0.3 {}
