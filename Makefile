@@ -33,6 +33,25 @@ $(NETLIST_DIR)/%.spice: $(LEAF_DIR)/%.spice | $(NETLIST_DIR)
 clean:
 	rm -rf build
 
+# LAYOUT
+# Magic runs in the layout folder, where the generated device cells land too.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR := build/layout
+LAYOUT_SOURCES := layout/lna_core.tcl layout/lna_row.tcl layout/lna_sw.tcl
+.PHONY: layout layout-png
+
+layout: $(LAYOUT_DIR)/lna_core.gds
+
+$(LAYOUT_DIR)/lna_core.gds: $(LAYOUT_SOURCES)
+	rm -rf $(LAYOUT_DIR)
+	mkdir -p $(LAYOUT_DIR)
+	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lna_core.tcl > magic.log 2>&1 \
+		|| { tail -n 20 magic.log; exit 1; }
+	test -s $@
+
+layout-png: $(LAYOUT_DIR)/lna_core.gds
+	$(PYTHON_EXE) doc/layout_png.py $< doc/lna_core_layout.png
+
 # BENCHES AT TT
 BENCHES := ac noise dc loops stability spread function iip2 iip2_diag iip3
 .PHONY: sim test pytest signoff

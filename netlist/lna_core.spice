@@ -7,14 +7,4 @@ xa x ip sense_a pb_a vcasn vcasp vdd vss lna_gma
 xb rfin in sense_b pb_b vcasn vcasp vdd vss lna_gmb
 xsw ip in outp outn lop lon vss lna_sw
 
-* ESTIMATED WIRE LOADS
-* Estimates until the core is drawn, then the extracted values. Left out only for LVS.
-Cw1 rfin vss 50f
-Cw2 x vss 30f
-Cw3 ip vss 30f
-Cw4 in vss 30f
-Cw5 outp vss 40f
-Cw6 outn vss 40f
-Cw7 sense_a vss 10f
-Cw8 sense_b vss 10f
 .ends
