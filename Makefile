@@ -38,7 +38,7 @@ clean:
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := build/layout
 LAYOUT_SOURCES := layout/lna_core.tcl layout/lna_row.tcl layout/lna_sw.tcl
-.PHONY: layout layout-png
+.PHONY: layout layout-png extract
 
 layout: $(LAYOUT_DIR)/lna_core.gds
 
@@ -47,7 +47,20 @@ $(LAYOUT_DIR)/lna_core.gds: $(LAYOUT_SOURCES)
 	mkdir -p $(LAYOUT_DIR)
 	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lna_core.tcl > magic.log 2>&1 \
 		|| { tail -n 20 magic.log; exit 1; }
+	! grep -q "^Error parsing" $(LAYOUT_DIR)/magic.log
 	test -s $@
+
+# Extraction of capacitance only, flat, then one transistor per drawn device instead of one per finger.
+CORE_PORTS := rfin outp outn lop lon pb_inv pb_a pb_b vcasn vcasp sense_a sense_b vdd vss
+extract: $(LAYOUT_DIR)/lna_core_merged.spice
+
+$(LAYOUT_DIR)/lna_core_extracted.spice: $(LAYOUT_DIR)/lna_core.gds layout/extract.tcl
+	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1 \
+		|| { tail -n 20 extract.log; exit 1; }
+	grep -q '^\.subckt lna_core ' $@
+
+$(LAYOUT_DIR)/lna_core_merged.spice: $(LAYOUT_DIR)/lna_core_extracted.spice layout/merge_fingers.py
+	python3 layout/merge_fingers.py $< $@ --ports "$(CORE_PORTS)"
 
 layout-png: $(LAYOUT_DIR)/lna_core.gds
 	$(PYTHON_EXE) doc/layout_png.py $< doc/lna_core_layout.png

@@ -253,6 +253,18 @@ proc draw_lna_core {} {
     core_via via2 $column(rfin) $rfin_y
     core_hline metal2 $column(rfin) [expr {$res_x - 0.5}] $rfin_y
 
+    # The top plates of the inverter's and gmB's coupling capacitors come out of the top of lna_row
+    # on met5 bars, which a bus above the row joins and leads down the left edge to rfin.
+    set bus_y [expr {$row_y + 65.0}]
+    foreach x0 {0.5 35.7 70.9 105.5 140.1} {
+        core_paint metal5 [expr {$row_x + $x0 + 4.0}] [expr {$row_y + 62.0}] [expr {$row_x + $x0 + 6.0}] [expr {$bus_y + 1.6}]
+    }
+    core_paint metal5 2.0 $bus_y [expr {$row_x + 146.1}] [expr {$bus_y + 1.6}]
+    core_paint metal5 2.0 100.3 4.0 [expr {$bus_y + 1.6}]
+    core_paint metal4 1.8 100.4 4.2 103.2
+    core_paint via4 2.41 100.7 3.59 101.88
+    core_paint via3 2.84 102.34 3.16 102.66
+
     # ROW TO RESISTOR ARRAY
     set row_right [expr {$row_x + 199.0}]
     set res_left [expr {$res_x - 0.5}]
@@ -313,6 +325,15 @@ proc draw_lna_core {} {
         set y [expr {$res_y + $to}]
         core_hline metal2 [expr {$res_right - 0.5}] $right $y
         core_port $net metal2 [expr {$right - 0.5}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    }
+    # INNER NET NAMES
+    # Labels on the top-level wiring name the nets that benches probe, in the schematic's flat form.
+    foreach {net layer x y} [list x metal3 $column(x) [expr {$row_y + 8.0}] \
+        xinv_gp metal3 $column(gp_inv) [expr {$res_y + 28.0}] xa_gp metal3 $column(gp_a) [expr {$res_y + 29.0}] \
+        xb_gp metal3 $column(gp_b) [expr {$res_y + 30.0}] ip metal4 [expr {$ip_x + 20.0}] $ip_y \
+        in metal3 $column(in) [expr {$row_y + 30.0}]] {
+        box ${x}um ${y}um ${x}um ${y}um
+        label $net FreeSans 0.3um 0 0 0 c $layer
     }
     save lna_core
 }

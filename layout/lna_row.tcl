@@ -28,7 +28,7 @@ proc row_mos {name model length fingers x y} {
 
 proc row_cap {name size x0 y0} {
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size nx 1 ny 1
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_2 $name w $size l $size nx 1 ny 1
     select cell $name
     move to [row_um $x0] [row_um $y0]
     select clear
@@ -353,36 +353,40 @@ proc draw_lna_row {} {
 
     # COUPLING CAPACITORS
     # Two rows of squares: the inverter's four on the left over the inverter, gmB's six over the
-    # row, gmA's one at the right end next to its x and gp_a stubs.
+    # row, gmA's one at the right end next to its x and gp_a stubs. They are the met4/met5 MIM, so
+    # that the bottom plates on the PMOS gates sit 1.7 um above the met2 straps instead of 0.4 um.
+    # Each square's bottom plate also comes up to met5 on a strip along its right side.
     set bottom_row 0.5
     set top_row 32.1
-    set inverter_caps [list 2.5 35.56]
-    set b_caps [list 68.62 101.08 133.54]
-    set a_cap 171.44
+    set inverter_caps [list 0.5 35.7]
+    set b_caps [list 70.9 105.5 140.1]
+    set a_cap 174.7
+    # The inverter's squares are 0.6 um taller than gmB's, so its rows start lower to keep the
+    # 1.6 um between the bottom-plate strips across the row gap.
     set index 0
     foreach x0 $inverter_caps {
         incr index
-        row_cap inv_xc$index 30 $x0 $bottom_row
+        row_cap inv_xc$index 30 $x0 0.0
         incr index
-        row_cap inv_xc$index 30 $x0 $top_row
+        row_cap inv_xc$index 30 $x0 32.45
     }
     set index 0
     foreach x0 $b_caps {
         incr index
-        row_cap b_xc$index 29.4 $x0 [expr {$bottom_row + 0.6}]
+        row_cap b_xc$index 29.4 $x0 $bottom_row
         incr index
-        row_cap b_xc$index 29.4 $x0 $top_row
+        row_cap b_xc$index 29.4 $x0 [expr {$top_row + 0.6}]
     }
     row_cap a_xc1 21.7 $a_cap $top_row
 
-    # Bottom plates: met3 bridges inside each group, one via stack down to the gate track.
-    foreach {x0 x1} [list 34.2 35.7 99.7 101.2 132.2 133.7] {
-        row_rect metal3 $x0 10.0 $x1 20.0
-        row_rect metal3 $x0 42.0 $x1 52.0
-    }
-    foreach {net x} [list gp_inv 36.5 gp_b [expr {$row_start + 3 * $pitch}]] {
+    # Bottom plates: each column's two squares are joined by a met4 bar across the row gap, with a
+    # via stack from the bar down to the gate track. The stacks stand between unit columns, clear
+    # of the device straps, and no met4 crosses a bottom-plate strip.
+    foreach {net x} [list gp_inv 27.0 gp_inv 36.5 gp_b 82.6 gp_b 116.8 gp_b 151.0] {
         set y [lindex [dict get $tracks $net] 0]
-        row_rect metal3 [expr {$x - 0.5}] 30.8 [expr {$x + 0.5}] 32.2
+        row_rect metal4 [expr {$x - 0.5}] 30.2 [expr {$x + 0.5}] 33.2
+        row_rect metal3 [expr {$x - 0.3}] 31.15 [expr {$x + 0.3}] 31.85
+        row_rect via3 [expr {$x - 0.16}] 31.34 [expr {$x + 0.16}] 31.66
         row_rect via2 [expr {$x - 0.14}] 31.36 [expr {$x + 0.14}] 31.64
         row_rect metal2 [expr {$x - 0.25}] 31.25 [expr {$x + 0.25}] [expr {$y + 0.5}]
         row_rect via1 [expr {$x - 0.13}] [expr {$y + 0.1}] [expr {$x + 0.13}] [expr {$y + 0.4}]
@@ -390,28 +394,27 @@ proc draw_lna_row {} {
     set gp_y [lindex [dict get $tracks gp_a] 0]
     row_rect metal3 194.5 [expr {$gp_y - 0.2}] 198.9 [expr {$gp_y + 0.7}]
     row_rect via2 197.5 [expr {$gp_y + 0.11}] 197.78 [expr {$gp_y + 0.39}]
+    row_rect via3 198.2 [expr {$gp_y + 0.09}] 198.52 [expr {$gp_y + 0.41}]
 
-    # Top plates: rfin on a met4 spine in the gap between the two rows, led out at the left edge.
-    # The generator's bottom-plate contact runs up the right side of each square, so the spine
-    # stays in the gap and taps each plate from there.
-    row_rect metal4 3.0 31.2 164.0 31.8
+    # Top plates: one met5 bar up each column from the lower square through the row gap and out
+    # of the top edge, where lna_core joins them. The bars keep 1.6 um from the bottom-plate strips.
     foreach x0 [concat $inverter_caps $b_caps] {
-        row_rect metal4 [expr {$x0 + 3.0}] 30.3 [expr {$x0 + 10.0}] 32.7
+        row_rect metal5 [expr {$x0 + 4.0}] 10.0 [expr {$x0 + 6.0}] $height
     }
-    row_rect metal4 0.1 1.8 4.0 3.5
-    row_rect metal3 0 1.6 1.2 3.7
-    row_rect via3 0.3 2.95 0.62 3.27
-    row_rect via2 0.25 1.8 0.53 2.08
-    row_rect metal2 0.1 1.7 1.7 2.9
-    row_rect via1 1.3 [expr {$rfin_y + 0.1}] 1.56 [expr {$rfin_y + 0.4}]
 
-    # gmA's top plate is x: out through the bottom of the square, round to an island on the x stub.
-    row_rect metal4 180.0 28.8 182.0 33.0
-    row_rect metal4 180.0 28.8 198.4 30.0
-    row_rect metal4 197.2 10.9 198.4 30.0
+    # gmA's top plate is x: a met5 bar down beside the square, then via4 and via3 to the x stub.
+    row_rect metal5 188.0 10.0 190.0 45.0
+    row_rect metal4 187.8 10.2 198.4 12.0
+    row_rect via4 188.41 10.51 189.59 11.69
     row_rect metal3 195.9 10.7 198.9 12.2
     row_rect via3 197.7 11.0 198.02 11.32
     row_rect via2 196.9 [expr {$x_y + 0.11}] 197.18 [expr {$x_y + 0.39}]
+
+    # rfin enters on the met3 island at the left edge, down to the rfin gate track.
+    row_rect metal3 0 1.6 1.2 3.7
+    row_rect via2 0.25 1.8 0.53 2.08
+    row_rect metal2 0.1 1.7 1.7 2.9
+    row_rect via1 1.3 [expr {$rfin_y + 0.1}] 1.56 [expr {$rfin_y + 0.4}]
 
     # PORTS
     row_label vdd metal2 0 [expr {$height - 1.2}] $width $height

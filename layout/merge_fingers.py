@@ -3,13 +3,16 @@
 Magic writes one transistor per finger, which makes the extracted core about ten times slower to simulate
 than the schematic and gives every finger its own mismatch draw. Fingers that share gate, bulk, model,
 length and width and connect the same two diffusion nets are one device of nf fingers, as drawn in the
-schematic. Diffusion areas and perimeters are summed per net.
+schematic. Diffusion areas and perimeters are summed per net, and dummies with every terminal on one
+net are left out.
 """
 import argparse
 import re
 import sys
 
 MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_")
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class NetlistError(Exception):
@@ -38,15 +41,16 @@ def parse_device(line):
         if "=" not in token:
             raise NetlistError(f"parameter without a value: {line}")
         key, value = token.split("=", 1)
-        try:
-            params[key.lower()] = float(value)
-        except ValueError as error:
-            raise NetlistError(f"parameter {key} is not a number: {line}") from error
+        match = NUMBER.match(value)
+        if not match:
+            raise NetlistError(f"parameter {key} is not a number: {line}")
+        suffix = match.group(2).lower() if match.group(2) else None
+        params[key.lower()] = float(match.group(1)) * SCALE[suffix]
     return tokens[0], tokens[1:model_index], tokens[model_index], params
 
 
 def merge(text, ports=None):
-    """Return the merged netlist text and the number of transistors before and after."""
+    """Return the merged netlist text, the number of fingers read and of transistors written."""
     lines = logical_lines(text)
     headers = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt")]
     ends = [i for i, line in enumerate(lines) if line.lower().startswith(".ends")]
@@ -84,6 +88,9 @@ def merge(text, ports=None):
     merged = []
     for (model, gate, bulk, _, length, width), members in groups.items():
         name, drain, source, _ = members[0]
+        # A dummy with every terminal on one rail carries nothing and is left out.
+        if drain == source == gate == bulk:
+            continue
         area = {drain: 0.0, source: 0.0}
         perimeter = {drain: 0.0, source: 0.0}
         for _, d, s, params in members:

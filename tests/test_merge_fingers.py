@@ -81,3 +81,23 @@ def test_garbled_or_missing_input_fails(text):
 def test_ports_must_be_the_schematic_ones():
     with pytest.raises(NetlistError):
         merge(FINGERS, ["a", "b", "g", "vdd"])
+
+
+def test_spice_suffixes_are_read():
+    text = (".subckt core a g vss\n"
+            "X0 a g vss vss sky130_fd_pr__nfet_01v8 ad=2.5k pd=1meg as=1 ps=4 w=5 l=150m\n"
+            ".ends\n")
+    values = params(devices(merge(text)[0])[0])
+    assert float(values["ad"]) == 2500
+    assert float(values["pd"]) == 1e6
+    assert float(values["l"]) == 0.15
+
+
+def test_dummies_on_one_rail_are_left_out():
+    text = (".subckt core a g vss\n"
+            "X0 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=5 l=0.15\n"
+            "X1 a g vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=5 l=0.15\n"
+            ".ends\n")
+    merged, before, after = merge(text)
+    assert (before, after) == (2, 1)
+    assert devices(merged)[0][:5] == ["X1", "a", "g", "vss", "vss"]

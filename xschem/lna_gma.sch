@@ -100,7 +100,7 @@ N -20 750 -40 750 {lab=in}
 C {devices/lab_pin.sym} -40 750 0 0 {name=l15 lab=in}
 N 20 750 130 750 {lab=vss}
 C {devices/lab_pin.sym} 130 750 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -600 0 0 0 {name=C1 model=cap_mim_m3_1 W=21.7 L=21.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -600 0 0 0 {name=C1 model=cap_mim_m3_2 W=21.7 L=21.7 MF=1 spiceprefix=X}
 N -600 -30 -600 -50 {lab=in}
 C {devices/lab_pin.sym} -600 -50 0 1 {name=l17 lab=in}
 N -600 30 -600 50 {lab=gp}

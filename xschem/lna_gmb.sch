@@ -12,32 +12,32 @@ C {devices/ipin.sym} -700 -240 0 0 {name=p5 lab=vcasn}
 C {devices/ipin.sym} -700 -200 0 0 {name=p6 lab=vcasp}
 C {devices/iopin.sym} -660 -160 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -660 -120 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -600 0 0 0 {name=C1 model=cap_mim_m3_1 W=29.4 L=29.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -600 0 0 0 {name=C1 model=cap_mim_m3_2 W=29.4 L=29.4 MF=1 spiceprefix=X}
 N -600 -30 -600 -50 {lab=in}
 C {devices/lab_pin.sym} -600 -50 0 1 {name=l1000 lab=in}
 N -600 30 -600 50 {lab=gp}
 C {devices/lab_pin.sym} -600 50 0 1 {name=l1001 lab=gp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -750 0 0 0 {name=C2 model=cap_mim_m3_1 W=29.4 L=29.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -750 0 0 0 {name=C2 model=cap_mim_m3_2 W=29.4 L=29.4 MF=1 spiceprefix=X}
 N -750 -30 -750 -50 {lab=in}
 C {devices/lab_pin.sym} -750 -50 0 1 {name=l1002 lab=in}
 N -750 30 -750 50 {lab=gp}
 C {devices/lab_pin.sym} -750 50 0 1 {name=l1003 lab=gp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -900 0 0 0 {name=C3 model=cap_mim_m3_1 W=29.4 L=29.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -900 0 0 0 {name=C3 model=cap_mim_m3_2 W=29.4 L=29.4 MF=1 spiceprefix=X}
 N -900 -30 -900 -50 {lab=in}
 C {devices/lab_pin.sym} -900 -50 0 1 {name=l1004 lab=in}
 N -900 30 -900 50 {lab=gp}
 C {devices/lab_pin.sym} -900 50 0 1 {name=l1005 lab=gp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1050 0 0 0 {name=C4 model=cap_mim_m3_1 W=29.4 L=29.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -1050 0 0 0 {name=C4 model=cap_mim_m3_2 W=29.4 L=29.4 MF=1 spiceprefix=X}
 N -1050 -30 -1050 -50 {lab=in}
 C {devices/lab_pin.sym} -1050 -50 0 1 {name=l1006 lab=in}
 N -1050 30 -1050 50 {lab=gp}
 C {devices/lab_pin.sym} -1050 50 0 1 {name=l1007 lab=gp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1200 0 0 0 {name=C5 model=cap_mim_m3_1 W=29.4 L=29.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -1200 0 0 0 {name=C5 model=cap_mim_m3_2 W=29.4 L=29.4 MF=1 spiceprefix=X}
 N -1200 -30 -1200 -50 {lab=in}
 C {devices/lab_pin.sym} -1200 -50 0 1 {name=l1008 lab=in}
 N -1200 30 -1200 50 {lab=gp}
 C {devices/lab_pin.sym} -1200 50 0 1 {name=l1009 lab=gp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1350 0 0 0 {name=C6 model=cap_mim_m3_1 W=29.4 L=29.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -1350 0 0 0 {name=C6 model=cap_mim_m3_2 W=29.4 L=29.4 MF=1 spiceprefix=X}
 N -1350 -30 -1350 -50 {lab=in}
 C {devices/lab_pin.sym} -1350 -50 0 1 {name=l1010 lab=in}
 N -1350 30 -1350 50 {lab=gp}

@@ -98,22 +98,22 @@ N 580 500 560 500 {lab=gate}
 C {devices/lab_pin.sym} 560 500 0 0 {name=l15 lab=gate}
 N 620 500 730 500 {lab=vss}
 C {devices/lab_pin.sym} 730 500 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -600 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -600 0 0 0 {name=C1 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
 N -600 -30 -600 -50 {lab=gate}
 C {devices/lab_pin.sym} -600 -50 0 1 {name=l17 lab=gate}
 N -600 30 -600 50 {lab=gp}
 C {devices/lab_pin.sym} -600 50 0 1 {name=l18 lab=gp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -900 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -900 0 0 0 {name=C2 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
 N -900 -30 -900 -50 {lab=gate}
 C {devices/lab_pin.sym} -900 -50 0 1 {name=l19 lab=gate}
 N -900 30 -900 50 {lab=gp}
 C {devices/lab_pin.sym} -900 50 0 1 {name=l20 lab=gp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1200 0 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -1200 0 0 0 {name=C3 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
 N -1200 -30 -1200 -50 {lab=gate}
 C {devices/lab_pin.sym} -1200 -50 0 1 {name=l21 lab=gate}
 N -1200 30 -1200 50 {lab=gp}
 C {devices/lab_pin.sym} -1200 50 0 1 {name=l22 lab=gp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1500 0 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -1500 0 0 0 {name=C4 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
 N -1500 -30 -1500 -50 {lab=gate}
 C {devices/lab_pin.sym} -1500 -50 0 1 {name=l23 lab=gate}
 N -1500 30 -1500 50 {lab=gp}
