@@ -335,6 +335,14 @@ proc draw_lna_core {} {
         box ${x}um ${y}um ${x}um ${y}um
         label $net FreeSans 0.3um 0 0 0 c $layer
     }
+
+    # The switch sources behind the output capacitors, on patches over the bottom-plate sheets of
+    # lna_sw, where a bench can feed the switches a DC current.
+    foreach {net x} [list xsw_swp 20.0 xsw_swn [expr {$right - 20.0}]] {
+        core_paint metal3 [expr {$x - 0.3}] 49.7 [expr {$x + 0.3}] 50.3
+        box ${x}um 50um ${x}um 50um
+        label $net FreeSans 0.3um 0 0 0 c metal3
+    }
     save lna_core
 }
 
