@@ -38,7 +38,10 @@ clean:
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := build/layout
 LAYOUT_SOURCES := layout/lna_core.tcl layout/lna_row.tcl layout/lna_sw.tcl
-.PHONY: layout layout-png extract
+.PHONY: layout layout-png extract views
+
+# Everything the sign-off simulates: the schematic netlists and the extracted core.
+views: netlists extract
 
 layout: $(LAYOUT_DIR)/lna_core.gds
 
@@ -70,7 +73,7 @@ BENCHES := ac noise dc loops stability spread function iip2 iip2_diag iip3
 .PHONY: sim test pytest signoff
 
 # Every bench runs even where one fails, since the iip2 row is refused on purpose.
-sim: netlists
+sim: views
 	failed=""; for bench in $(BENCHES); do \
 		signoff sim signoff/lna.toml $$bench --corner tt --samples 0 || failed="$$failed $$bench"; \
 	done; \
@@ -80,10 +83,13 @@ sim: netlists
 pytest: netlists
 	python3 -m pytest -q tests
 
-signoff: netlists
+# Both configurations run before either verdict is judged, so one failure does not hide the other.
+signoff: views
+	signoff run signoff/lna_core.toml | tee build/signoff_core.log
 	signoff run signoff/lna.toml | tee build/signoff.log
 	@echo "== signoff/pending"
 	@cat signoff/pending
+	@tail -n 1 build/signoff_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 test: pytest signoff
@@ -95,16 +101,22 @@ SIGNOFF_CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_low_passives ff_hot_high_passives
 CROSSING_BENCHES := ac noise dc loops stability
 RUN_DIAGNOSTICS := python3 diagnostics/run.py --config $(DIAGNOSTICS)
-.PHONY: iip2-diag two-tone crossings
+.PHONY: iip2-diag two-tone crossings extraction-compare
 
-iip2-diag: netlists
+iip2-diag: views
 	$(RUN_DIAGNOSTICS) --benches iip2_window iip2_diag_window --corners $(SIGNOFF_CORNERS) --by-corner --strict \
 		--title "IIP2 with the switch V_DS at zero and held off zero" --out $(DIAGNOSTICS_DIR)/iip2_diag.md
 
-two-tone: netlists
+two-tone: views
 	$(RUN_DIAGNOSTICS) --benches iip2_two_tone --corners tt ss_cold --by-corner --strict \
 		--title "IIP2 from two tones" --out $(DIAGNOSTICS_DIR)/two_tone.md
 
-crossings: netlists
+crossings: views
 	$(RUN_DIAGNOSTICS) --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS) --strict \
 		--title "Short benches at the crossings of the ranges" --out $(DIAGNOSTICS_DIR)/crossings.md
+
+extraction-compare: views
+	$(RUN_DIAGNOSTICS) --benches ac noise --corners $(SIGNOFF_CORNERS) ff_hot_high_passives --by-corner --strict \
+		--schematic --title "Schematic of the core, no wire loads" --out $(DIAGNOSTICS_DIR)/extraction_schematic.md
+	$(RUN_DIAGNOSTICS) --benches ac noise --corners $(SIGNOFF_CORNERS) ff_hot_high_passives --by-corner --strict \
+		--title "Core extracted from its layout" --out $(DIAGNOSTICS_DIR)/extraction_layout.md

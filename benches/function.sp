@@ -37,7 +37,7 @@ Rpace pace 0 1k
 .ic v(vdd_ip)={held*vdd}
 .ic v(xdut.xbias.pgate)={held*vdd} v(xdut.pb_inv)={held*vdd} v(xdut.pb_a)={held*vdd} v(xdut.pb_b)={held*vdd}
 .ic v(xdut.vcasp)={held*vdd} v(xdut.xbias.ngate)=0 v(xdut.vcasn)=0
-.ic v(xdut.xcore.xinv.gp)={held*vdd} v(xdut.xcore.xa.gp)={held*vdd} v(xdut.xcore.xb.gp)={held*vdd}
+.ic v(xdut.xcore.xinv_gp)={held*vdd} v(xdut.xcore.xa_gp)={held*vdd} v(xdut.xcore.xb_gp)={held*vdd}
 
 .control
 set wr_vecnames

@@ -1,45 +1,10 @@
 * LNA second-order intercept with the switches carrying DC
-* A copy of the core is built from its leaves, so that a DC current can run through each switch
-* from the node behind its coupling capacitor. The kit's nfet is not smooth at V_DS = 0, and this
-* copy shows what the IIP2 bench would read without that kink, and its rows stand in for that bench.
+* A DC current runs through each switch of the drawn core from the node behind its output coupling
+* capacitor. The kit's nfet is not smooth at V_DS = 0, and this bench shows what the IIP2 bench would
+* read without that kink, and its rows stand in for that bench.
 .include $ROOT/netlist/lna.spice
-.include $ROOT/build/netlist/lna_core.spice
 
-* CORE FROM ITS LEAVES
-* Wire loads must follow those of lna_core.
-Xinv rfin x rfin pb_inv vdd_ip 0 lna_inv
-Xgma x ip sense_a pb_a vcasn vcasp vdd_ip 0 lna_gma
-Xgmb rfin in sense_b pb_b vcasn vcasp vdd_ip 0 lna_gmb
-Xsw ip in outp outn vdd_ip vdd_ip 0 swp swn diag_sw
-Cw1 rfin 0 50f
-Cw2 x 0 30f
-Cw3 ip 0 30f
-Cw4 in 0 30f
-Cw5 outp 0 40f
-Cw6 outn 0 40f
-Cw7 sense_a 0 10f
-Cw8 sense_b 0 10f
-
-* BIAS AND DECOUPLING
-Xbias pb_inv pb_a pb_b vcasn vcasp sense_a sense_b vdd_ip 0 lna_bias
-Xdecap vdd_ip 0 lna_decap
-
-* SWITCH PAIR
-* lna_sw with the nodes behind its coupling capacitors brought out, device for device
-.subckt diag_sw ip in outp outn lop lon vss swp swn
-XCP1 ip swp sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-XCN1 in swn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-XCP2 ip swp sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-XCN2 in swn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-XCP3 ip swp sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-XCN3 in swn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-XCP4 ip swp sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-XCN4 in swn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-XM1 outp lop swp vss sky130_fd_pr__nfet_01v8 L=0.15 W=800 nf=80 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XM2 outn lon swn vss sky130_fd_pr__nfet_01v8 L=0.15 W=800 nf=80 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-.ends
+Xdut rfin outp outn vdd_ip vdd_ip vdd_ip 0 lna
 
 * SWITCH DC
 * A PMOS mirror feeds about 1.7 mA into the node behind each coupling capacitor and an NMOS mirror
@@ -51,8 +16,8 @@ XRreference vmirror nreference 0 sky130_fd_pr__res_high_po_1p41 L=16
 XNreference nreference nreference 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2
 XNfeed pfeed nreference 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=16
 XPfeed pfeed pfeed vmirror vmirror sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40
-XPfeed_p swp pfeed vmirror vmirror sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40
-XPfeed_n swn pfeed vmirror vmirror sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40
+XPfeed_p xdut.xcore.xsw_swp pfeed vmirror vmirror sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40
+XPfeed_n xdut.xcore.xsw_swn pfeed vmirror vmirror sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40
 XNsink_p outp nreference 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=16
 XNsink_n outn nreference 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=16
 

@@ -38,8 +38,10 @@ def outcome(output, post_log, bench, corner):
     return figures, "", False
 
 
-def simulate(config, bench, corner):
+def simulate(config, bench, corner, schematic=False):
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"]
+    if schematic:
+        command.append("--schematic")
     result = subprocess.run(command, capture_output=True, text=True)
     output = result.stdout + result.stderr
     name = Path(config).stem
@@ -95,12 +97,13 @@ def main():
     parser.add_argument("--out", required=True)
     parser.add_argument("--by-corner", action="store_true")
     parser.add_argument("--strict", action="store_true", help="a refused figure fails too")
+    parser.add_argument("--schematic", action="store_true", help="every cell from its schematic, none from a layout")
     arguments = parser.parse_args()
 
     results = {}
     for bench in arguments.benches:
         for corner in arguments.corners:
-            output, post_log = simulate(arguments.config, bench, corner)
+            output, post_log = simulate(arguments.config, bench, corner, arguments.schematic)
             results[bench, corner] = outcome(output, post_log, bench, corner)
             figures, reason, failed = results[bench, corner]
             print(f"{bench} {corner}: {reason or f'{len(figures)} figures'}", flush=True)
@@ -109,7 +112,8 @@ def main():
 
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    text = f"# {arguments.title}\n\nConfiguration {arguments.config}, schematic netlists.\n\n"
+    netlists = "every cell from its schematic" if arguments.schematic else "drawn cells from their layout"
+    text = f"# {arguments.title}\n\nConfiguration {arguments.config}, {netlists}.\n\n"
     out.write_text(text + table(results, arguments.benches, arguments.corners, arguments.by_corner))
     print(f"wrote {out}")
 
