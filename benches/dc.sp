@@ -20,32 +20,13 @@ XRlp lp vtia sky130_fd_pr__res_generic_po w=2 l=1.008
 XRln ln vtia sky130_fd_pr__res_generic_po w=2 l=1.008
 Vtia vtia 0 0.6
 
-* STACK UNITS
-* The measurement lists every transistor of lna_gma and lna_gmb from the netlist and fails where
-* one was not printed, so these counts must follow the stages.
-.csparam units_a = 1
-.csparam units_b = 11
-
+* OPERATING POINT
+* The measurement finds the gmA and gmB stacks by their nets in the run's netlist and reads them from
+* this dump of every MOSFET. altshow is set because the default table cuts names at 21 characters.
 .control
 op
 print v(xdut.xcore.ip) v(xdut.xcore.in) v(xdut.xbias.vset) > dc_levels.txt
-
-let unit = 1
-while unit <= units_a
-  print @m.xdut.xcore.xa.xn{$&unit}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xa.xn{$&unit}.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xa.xn{$&unit}.msky130_fd_pr__nfet_01v8[id] >> dc_devices.txt
-  print @m.xdut.xcore.xa.xnc{$&unit}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xa.xnc{$&unit}.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xa.xnc{$&unit}.msky130_fd_pr__nfet_01v8[id] >> dc_devices.txt
-  print @m.xdut.xcore.xa.xpc{$&unit}.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xa.xpc{$&unit}.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xa.xpc{$&unit}.msky130_fd_pr__pfet_01v8[id] >> dc_devices.txt
-  print @m.xdut.xcore.xa.xp{$&unit}.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xa.xp{$&unit}.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xa.xp{$&unit}.msky130_fd_pr__pfet_01v8[id] >> dc_devices.txt
-  let unit = unit + 1
-end
-
-let unit = 1
-while unit <= units_b
-  print @m.xdut.xcore.xb.xn{$&unit}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xb.xn{$&unit}.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xb.xn{$&unit}.msky130_fd_pr__nfet_01v8[id] >> dc_devices.txt
-  print @m.xdut.xcore.xb.xnc{$&unit}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xb.xnc{$&unit}.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xb.xnc{$&unit}.msky130_fd_pr__nfet_01v8[id] >> dc_devices.txt
-  print @m.xdut.xcore.xb.xpc{$&unit}.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xb.xpc{$&unit}.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xb.xpc{$&unit}.msky130_fd_pr__pfet_01v8[id] >> dc_devices.txt
-  print @m.xdut.xcore.xb.xp{$&unit}.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xb.xp{$&unit}.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xb.xp{$&unit}.msky130_fd_pr__pfet_01v8[id] >> dc_devices.txt
-  let unit = unit + 1
-end
+set altshow
+show m : vds vdsat id > dc_devices.txt
 .endc
 .end
