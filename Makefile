@@ -95,7 +95,7 @@ SIGNOFF_CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_low_passives ff_hot_high_passives
 CROSSING_BENCHES := ac noise dc loops stability
 RUN_DIAGNOSTICS := python3 diagnostics/run.py --config $(DIAGNOSTICS)
-.PHONY: iip2-diag two-tone crossings
+.PHONY: iip2-diag two-tone crossings stability-check
 
 iip2-diag: netlists
 	$(RUN_DIAGNOSTICS) --benches iip2_window iip2_diag_window --corners $(SIGNOFF_CORNERS) --by-corner --strict \
@@ -108,3 +108,7 @@ two-tone: netlists
 crossings: netlists
 	$(RUN_DIAGNOSTICS) --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS) --strict \
 		--title "Short benches at the crossings of the ranges" --out $(DIAGNOSTICS_DIR)/crossings.md
+
+stability-check: netlists extract
+	$(RUN_DIAGNOSTICS) --benches stability stability_schematic --corners tt --strict \
+		--title "Rf loop margin of the drawn core and of the schematic core" --out $(DIAGNOSTICS_DIR)/stability_check.md

@@ -4,25 +4,63 @@ Stability
 Rf loop
 -------
 
-With ``rfin`` open the inverter and Rf form a loop of gain near |Av|. Its
-margin is judged two ways in the ``stability`` bench:
-
-- ``pm_deg``: Tian's method on a copy of the core built from its leaves, with
-  the loop broken between the far end of Rf and the inverter's gates. A test
-  checks that the copy follows ``lna_core``.
-- ``pm_zin_deg``: from the impedance into ``rfin`` of a second, unbroken
-  instance of ``lna`` driven by an AC current alone. Each peak of the
-  normalised phase derivative of Z locates a closed-loop pole pair, a local
-  rational fit gives its damping, and the margin is that of the second-order
-  loop with that damping. The least damped pair counts. This figure needs no
-  loop broken inside the core, so it will run on the extracted core.
+With ``rfin`` open the inverter and Rf form a loop of gain near |Av|. The
+``stability`` bench drives a second instance of ``lna`` with an AC current
+alone into its open input, and reads the loop's margin (``pm_deg``) from the
+impedance into ``rfin``. No loop is broken inside the core, so the bench runs
+on the extracted core as sign-off simulates it. Each peak of the normalised
+phase derivative of Z locates a closed-loop pole pair, a local rational fit
+gives its damping, and the margin is that of the second-order loop with that
+damping. The least damped pair counts.
 
 Together with ``re_zin_min_ohm`` at or above zero from 10 MHz to 20 GHz, the
 margin with the input open shows the IP stable with any passive source.
 
-The two margins at every corner (sim, ``signoff sim signoff/lna.toml
-stability --corner C --samples 0``) and at the other three crossings
-(``make crossings``):
+The drawn core, at each corner (``signoff sim signoff/lna.toml stability
+--corner C --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Margin from Z_in, deg
+     - Smallest Re(Z_in), ohm
+   * - tt
+     - 62.7
+     - 0.35
+   * - ss_cold
+     - 62.7
+     - 0.33
+   * - ff_hot
+     - 63.5
+     - 0.35
+   * - sf_hot
+     - 63.1
+     - 0.33
+   * - fs_cold
+     - 62.6
+     - 0.36
+   * - ff_hot_high_passives
+     - 62.8
+     - 0.33
+
+Schematic cross-check
+---------------------
+
+Tian's probe needs the loop broken between the far end of Rf and the
+inverter's gates, which the extracted core does not allow. The
+``stability_schematic`` bench of ``diagnostics/lna_diag.toml`` (``make
+stability-check``) builds the core from its schematic leaves twice, once with
+the Tian probe (``pm_tian_deg``) and once whole with the input open
+(``pm_zin_deg``). A test checks that the copy follows ``lna_core``.
+
+The wire loads of the copy come from the extraction. For each of ``rfin``,
+``x``, ``ip``, ``in``, ``outp``, ``outn``, ``sense_a`` and ``sense_b`` we sum
+every C line of ``build/layout/lna_core_merged.spice`` on that net, to any
+net, and place the sum to vss. Lines between the two plates of a coupling
+capacitor are left out, because they lie in parallel with a capacitor of
+several picofarads and load neither net. A test checks the loads against the
+extraction.
 
 .. list-table::
    :header-rows: 1
@@ -30,46 +68,23 @@ stability --corner C --samples 0``) and at the other three crossings
    * - Corner
      - Tian, deg
      - From Z_in, deg
-     - Smallest Re(Z_in), ohm
    * - tt
-     - 64.3
-     - 61.3
-     - 0.47
+     - 59.9
+     - 57.1
    * - ss_cold
-     - 64.3
-     - 61.2
-     - 0.47
-   * - ff_hot
-     - 65.5
-     - 62.4
-     - 0.45
+     - 60.0
+     - 57.1
    * - sf_hot
-     - 64.7
-     - 61.6
-     - 0.46
-   * - fs_cold
-     - 64.5
-     - 61.5
-     - 0.48
-   * - slow_cold
-     - 64.8
-     - 61.5
-     - 0.48
-   * - fast_hot_low_supply
-     - 66.2
-     - 62.9
-     - 0.46
-   * - slow_low_passives
-     - 65.5
-     - 62.0
-     - 0.49
-   * - ff_hot_high_passives
-     - 64.3
-     - 61.5
-     - 0.44
+     - 60.4
+     - 57.5
 
-The impedance method reads 2.8 to 3.3 degrees below Tian's at every corner,
-so it errs on the safe side. Both rows hold at least 45 degrees.
+The impedance method reads about 2.8 degrees below Tian's on the same copy,
+as it did with the estimated wire loads (64.3 and 61.2 degrees at ss_cold),
+so it errs on the safe side. The schematic copy reads about 5.5 degrees below
+the drawn core. Lumping the coupling between the listed nets to vss accounts
+for about 1 degree of that. The rest was not split up. The copy carries
+neither the extracted device geometry nor the capacitance of the nets inside
+the leaves.
 
 Bias loops
 ----------

@@ -1,3 +1,5 @@
+import sys
+
 from measure.loop import damping_ratios, loop_gain, margin_from_damping, phase_margin
 from measure.spice import MeasureError, main, read_wrdata
 
@@ -31,16 +33,25 @@ def open_input_margin(trace, band=BAND_HZ):
 
 
 def figures(directory):
+    trace = read_wrdata(directory / "stability.txt")
+    return {
+        "re_zin_min_ohm": input_resistance_min(trace),
+        "pm_deg": open_input_margin(trace),
+    }
+
+
+def schematic_figures(directory):
+    """Tian's margin of the schematic core with the loop broken at the gates, and the open-input margin."""
     voltage_run = read_wrdata(directory / "stability_voltage.txt")
     current_run = read_wrdata(directory / "stability_current.txt")
+    covers(voltage_run, BAND_HZ)
     covers(current_run, BAND_HZ)
     gain = loop_gain(voltage_run, current_run)
     return {
-        "re_zin_min_ohm": input_resistance_min(voltage_run),
-        "pm_deg": phase_margin(voltage_run.scale, gain),
+        "pm_tian_deg": phase_margin(voltage_run.scale, gain),
         "pm_zin_deg": open_input_margin(voltage_run),
     }
 
 
 if __name__ == "__main__":
-    main(figures)
+    main(schematic_figures if sys.argv[1:] == ["--schematic"] else figures)

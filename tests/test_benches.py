@@ -5,9 +5,9 @@ from conftest import ROOT, section
 LOADED = ["ac", "noise", "dc", "loops", "spread", "iip2", "iip2_diag", "iip2_two_tone", "iip3", "function",
           "stability"]
 
-# Core nets as the loop copy of the stability bench names them
-LOOP_NETS = {"rfin": "gate", "vdd": "vdd_loop", "vss": "0", "outp": "loop_outp", "outn": "loop_outn",
-             "lop": "vdd_loop", "lon": "vdd_loop"}
+# Core nets as the schematic copy of the stability diagnostic names them
+LOOP_NETS = {"rfin": "gate", "lop": "vdd", "lon": "vdd"}
+WIRED_NETS = ["rfin", "x", "ip", "in", "outp", "outn", "sense_a", "sense_b"]
 
 
 def core_netlist():
@@ -29,28 +29,51 @@ def test_every_bench_loads_the_outputs_alike(bench):
     assert section(f"benches/{bench}.sp", "TIA LOAD") == section("benches/ac.sp", "TIA LOAD")
 
 
-def test_stability_loop_copies_the_core():
-    loop = [line.split() for line in section("benches/stability.sp", "RF LOOP, INPUT OPEN").splitlines()
-            if not line.startswith("*")]
-    instances = {tuple(fields[1:]) for fields in loop if fields[0][0].lower() == "x"}
-    loads = {(fields[1], fields[2], fields[3]) for fields in loop if fields[0][0].lower() == "c"}
+def schematic_copy():
+    lines = section("benches/stability_schematic.sp", "CORE FROM ITS LEAVES").splitlines()
+    return [line.split() for line in lines if line.strip() and line[0] not in "*."]
 
-    expected_instances = set()
-    expected_loads = set()
+
+def test_stability_diagnostic_copies_the_core():
+    instances = {tuple(fields[1:]) for fields in schematic_copy() if fields[0][0].lower() == "x"}
+    expected = set()
     for fields in core_body():
-        kind = fields[0][0].lower()
-        if kind == "x":
-            nets = [LOOP_NETS.get(net, net) for net in fields[1:-1]]
-            if fields[-1] == "lna_inv":
-                nets[2] = "fb"
-            expected_instances.add(tuple(nets + [fields[-1]]))
-        elif kind == "c":
-            expected_loads.add((LOOP_NETS.get(fields[1], fields[1]), LOOP_NETS.get(fields[2], fields[2]), fields[3]))
-        else:
-            raise AssertionError(f"lna_core holds {fields[0]}, which the stability bench does not copy")
+        if fields[0][0].lower() != "x":
+            raise AssertionError(f"lna_core holds {fields[0]}, which the stability diagnostic does not copy")
+        nets = [LOOP_NETS.get(net, net) for net in fields[1:-1]]
+        if fields[-1] == "lna_inv":
+            nets[2] = "fb"
+        expected.add(tuple(nets + [fields[-1]]))
+    assert expected <= instances
 
-    assert expected_instances <= instances
-    assert loads == expected_loads
+
+def extracted_loads():
+    """Capacitance of each net of the drawn core over its C lines, leaving out those across a MIM capacitor."""
+    path = ROOT / "build" / "layout" / "lna_core_merged.spice"
+    assert path.is_file(), "build/layout/lna_core_merged.spice is missing; run make extract"
+    lines = [line.split() for line in path.read_text().splitlines()]
+    plates = {frozenset(fields[1:3]) for fields in lines
+              if fields and fields[0][0] in "Xx" and any(field.startswith("sky130_fd_pr__cap_mim") for field in fields)}
+    scale = {"f": 1e-15, "p": 1e-12}
+    loads = dict.fromkeys(WIRED_NETS, 0.0)
+    for fields in lines:
+        if fields and fields[0][0] in "Cc" and frozenset(fields[1:3]) not in plates:
+            value = fields[3]
+            farad = float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
+            for net in set(fields[1:3]) & set(loads):
+                loads[net] += farad
+    return loads
+
+
+def test_stability_diagnostic_wire_loads_follow_the_extraction():
+    loads = {fields[1]: float(fields[3].removesuffix("f")) * 1e-15
+             for fields in schematic_copy() if fields[0][0].lower() == "c"}
+    assert all(fields[2] == "vss" for fields in schematic_copy() if fields[0][0].lower() == "c")
+    expected = {LOOP_NETS.get(net, net): value for net, value in extracted_loads().items()}
+    assert sorted(loads) == sorted(expected)
+    for net, value in expected.items():
+        assert value > 0, f"no extracted capacitance on {net}"
+        assert loads[net] == pytest.approx(value, abs=0.06e-15), net
 
 
 # Core nets as the copy of the IIP2 diagnostic names them

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from conftest import CASES, control_block
+from conftest import CASES, control_block, write_trace
 from measure import stability
 from measure.loop import damping_ratios, margin_from_damping
 from measure.spice import MeasureError, Trace
@@ -25,13 +25,21 @@ def dummy_margin():
     return 180 + math.degrees(cmath.phase(dummy_loop_gain(low)))
 
 
+def run_dummy(ngspice, deck):
+    return ngspice((CASES / "stability_dummy.cir").read_text() + "\n" + control_block(deck) + "\n.end\n")
+
+
 def test_dummy_reads_known_margin_and_resistance(ngspice):
-    deck = (CASES / "stability_dummy.cir").read_text() + "\n" + control_block("benches/stability.sp") + "\n.end\n"
-    figures = stability.figures(ngspice(deck))
+    figures = stability.figures(run_dummy(ngspice, "benches/stability.sp"))
     omega = 2 * math.pi * 20e9
     assert figures["re_zin_min_ohm"] == pytest.approx(30 + 100 / (1 + (omega * 100e-12) ** 2), rel=1e-4)
+    assert figures["pm_deg"] == pytest.approx(margin_from_damping(0.35), abs=0.3)
+
+
+def test_dummy_reads_known_tian_and_open_input_margins(ngspice):
+    figures = stability.schematic_figures(run_dummy(ngspice, "benches/stability_schematic.sp"))
     assert 20 < dummy_margin() < 80
-    assert figures["pm_deg"] == pytest.approx(dummy_margin(), abs=0.3)
+    assert figures["pm_tian_deg"] == pytest.approx(dummy_margin(), abs=0.3)
     assert figures["pm_zin_deg"] == pytest.approx(margin_from_damping(0.35), abs=0.3)
 
 
@@ -70,6 +78,8 @@ def test_positive_feedback_fails():
 def test_missing_files_fail(tmp_path):
     with pytest.raises(MeasureError):
         stability.figures(tmp_path)
+    with pytest.raises(MeasureError):
+        stability.schematic_figures(tmp_path)
 
 
 def pole_pairs(frequency, pairs):
@@ -153,3 +163,53 @@ def test_real_pole_is_not_a_pair():
     [(natural, found)] = damping_ratios(frequency, impedance)
     assert natural == pytest.approx(1.5e9, rel=2e-3)
     assert found == pytest.approx(0.4, rel=1e-3)
+
+
+def write_bench_output(folder, pairs, input_ohm):
+    frequency, impedance = sweep(pairs)
+    write_trace(folder / "stability.txt", "frequency", frequency, {
+        "v(rfin)": [complex(input_ohm(f)) for f in frequency],
+        "i(vprb)": [1 + 0j] * len(frequency),
+        "v(rfin_open)": impedance,
+    })
+
+
+@pytest.mark.parametrize("pairs", [[(300e6, 0.6), (4e9, 0.3)], [(300e6, 0.3), (4e9, 0.6)]])
+def test_bench_figures_pick_the_least_damped_pair(tmp_path, pairs):
+    write_bench_output(tmp_path, pairs, lambda f: 50.0)
+    figures = stability.figures(tmp_path)
+    assert figures["pm_deg"] == pytest.approx(margin_from_damping(0.3), abs=0.3)
+    assert figures["re_zin_min_ohm"] == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("dips", [(-2.0, 5.0), (5.0, -2.0)])
+def test_smallest_input_resistance_in_either_order(tmp_path, dips):
+    def resistance(f):
+        if abs(math.log10(f / 30e6)) < 0.004:
+            return dips[0]
+        if abs(math.log10(f / 8e9)) < 0.004:
+            return dips[1]
+        return 40.0
+
+    write_bench_output(tmp_path, [(1e9, 0.5)], resistance)
+    assert stability.figures(tmp_path)["re_zin_min_ohm"] == pytest.approx(-2.0, abs=1e-9)
+
+
+def test_garbled_or_short_bench_output_fails(tmp_path):
+    write_bench_output(tmp_path, [(1e9, 0.5)], lambda f: 50.0)
+    path = tmp_path / "stability.txt"
+    text = path.read_text()
+
+    lines = text.splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        stability.figures(tmp_path)
+
+    path.write_text(text.replace("v(rfin_open)", "v(rfin_other)"))
+    with pytest.raises(MeasureError):
+        stability.figures(tmp_path)
+
+    path.write_text("\n".join(text.splitlines()[:200]) + "\n")
+    with pytest.raises(MeasureError):
+        stability.figures(tmp_path)

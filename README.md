@@ -103,6 +103,7 @@ Runs outside CI, with their records:
 | `make crossings` | the short benches at slow and cold, fast and hot at 1.62 V, and slow and fast transistors against the opposite passives | `doc/crossings.rst` |
 | `make iip2-diag` | the `iip2` deck and the switch-DC copy side by side at every corner | `doc/linearity.rst` |
 | `make two-tone` | the specification's two-tone IIP2 check at tt and ss_cold | `doc/linearity.rst` |
+| `make stability-check` | the Rf loop margin of the drawn core beside Tian's probe and the open-input margin of a schematic copy, at tt | `doc/stability.rst` |
 
 ## Ports
 
