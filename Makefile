@@ -80,7 +80,7 @@ sim: views
 	if [ -n "$$failed" ]; then echo "benches with a missed or unmeasured row:$$failed"; exit 1; fi
 
 # CI
-pytest: netlists
+pytest: views
 	python3 -m pytest -q tests
 
 # Both configurations run before either verdict is judged, so one failure does not hide the other.
@@ -101,7 +101,7 @@ SIGNOFF_CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_low_passives ff_hot_high_passives
 CROSSING_BENCHES := ac noise dc loops stability
 RUN_DIAGNOSTICS := python3 diagnostics/run.py --config $(DIAGNOSTICS)
-.PHONY: iip2-diag two-tone crossings extraction-compare
+.PHONY: iip2-diag two-tone crossings extraction-compare stability-check
 
 iip2-diag: views
 	$(RUN_DIAGNOSTICS) --benches iip2_window iip2_diag_window --corners $(SIGNOFF_CORNERS) --by-corner --strict \
@@ -120,3 +120,7 @@ extraction-compare: views
 		--schematic --title "Schematic of the core, no wire loads" --out $(DIAGNOSTICS_DIR)/extraction_schematic.md
 	$(RUN_DIAGNOSTICS) --benches ac noise --corners $(SIGNOFF_CORNERS) ff_hot_high_passives --by-corner --strict \
 		--title "Core extracted from its layout" --out $(DIAGNOSTICS_DIR)/extraction_layout.md
+
+stability-check: views
+	$(RUN_DIAGNOSTICS) --benches stability stability_schematic --corners tt --strict \
+		--title "Rf loop margin of the drawn core and of the schematic core" --out $(DIAGNOSTICS_DIR)/stability_check.md
