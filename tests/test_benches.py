@@ -76,52 +76,14 @@ def test_stability_diagnostic_wire_loads_follow_the_extraction():
         assert loads[net] == pytest.approx(value, abs=0.06e-15), net
 
 
-# Core nets as the copy of the IIP2 diagnostic names them
-DIAGNOSTIC_NETS = {"vdd": "vdd_ip", "vss": "0", "lop": "vdd_ip", "lon": "vdd_ip"}
-
-
-def subckt_body(text, name):
-    lines = text.splitlines()
-    start = next(n for n, line in enumerate(lines) if line.lower().startswith(f".subckt {name} "))
-    stop = next(n for n in range(start, len(lines)) if lines[n].lower().startswith(".ends"))
-    return lines[start], [line for line in lines[start + 1 : stop] if line.strip() and not line.startswith("*")]
-
-
-def test_iip2_diagnostic_copies_the_switch_pair():
-    built = ROOT / "build" / "netlist" / "lna_core.spice"
-    assert built.is_file(), "build/netlist/lna_core.spice is missing; run make netlists"
-    header, body = subckt_body(built.read_text(), "lna_sw")
-    copy_header, copy_body = subckt_body((ROOT / "benches" / "iip2_diag.sp").read_text(), "diag_sw")
-    assert copy_body == body
-
-    ports = header.split()[2:]
-    nets = set()
-    for line in body:
-        fields = line.split()
-        if fields[0][0] in "Xx":
-            model = next(n for n, field in enumerate(fields) if field.startswith("sky130_"))
-            nets.update(fields[1:model])
-    internal = sorted(nets - set(ports))
-    copy_ports = copy_header.split()[2:]
-    assert copy_ports[: len(ports)] == ports
-    assert sorted(copy_ports[len(ports):]) == internal
-
-
-def test_iip2_diagnostic_copies_the_core():
-    copy = [line.split() for line in section("benches/iip2_diag.sp", "CORE FROM ITS LEAVES").splitlines()
-            if not line.startswith("*")]
-    instances = {tuple(fields[1:]) for fields in copy if fields[0][0].lower() == "x"}
-    loads = {tuple(fields[1:4]) for fields in copy if fields[0][0].lower() == "c"}
-
-    expected_instances, expected_loads = set(), set()
-    for fields in core_body():
-        nets = [DIAGNOSTIC_NETS.get(net, net) for net in fields[1:-1] if not net.startswith("*")]
-        if fields[0][0].lower() == "x":
-            if fields[-1] == "lna_sw":
-                expected_instances.add(tuple(nets + ["swp", "swn", "diag_sw"]))
-            else:
-                expected_instances.add(tuple(nets + [fields[-1]]))
-        else:
-            expected_loads.add((nets[0], nets[1], fields[3]))
-    assert instances == expected_instances
-    assert loads == expected_loads
+def test_iip2_diagnostic_feeds_the_drawn_switches():
+    """The DC feeds reach the switch sources of the drawn core by the names its layout labels."""
+    path = ROOT / "build" / "layout" / "lna_core_merged.spice"
+    assert path.is_file(), "build/layout/lna_core_merged.spice is missing; run make extract"
+    switches = [line.split() for line in path.read_text().splitlines()
+                if line.startswith("X") and "nfet" in line and " w=800 " in line]
+    sources = {fields[3] for fields in switches} | {fields[1] for fields in switches}
+    assert {"xsw_swp", "xsw_swn"} <= sources
+    feeds = [line.split() for line in section("benches/iip2_diag.sp", "SWITCH DC").splitlines()
+             if line.startswith("XPfeed_")]
+    assert sorted(fields[1] for fields in feeds) == ["xdut.xcore.xsw_swn", "xdut.xcore.xsw_swp"]

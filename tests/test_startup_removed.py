@@ -27,7 +27,7 @@ def test_function_bench_fails_without_startup_branch(tmp_path):
 
     code, output = run(["patch", "-p1", "--batch", "--forward", "-i", str(PATCH)], copy, environment)
     assert code == 0, output
-    code, output = run(["make", "netlists"], copy, environment)
+    code, output = run(["make", "views"], copy, environment)
     assert code == 0, output
 
     # The row fails here, so the exit status says nothing: read the figure itself
