@@ -219,7 +219,7 @@ proc draw_lna_core {} {
     # PLACEMENT
     set row_x 10.0
     set row_y 104.0
-    set res_x 218.0
+    set res_x 224.0
     set res_y 111.0
     set right 248.0
     set bottom -3.5
@@ -239,13 +239,13 @@ proc draw_lna_core {} {
 
     # RFIN
     # From the port on the left edge along the gap, up the first channel column to Rf.
-    set column(rfin) 210.5
-    set column(x) 211.5
-    set column(gp_inv) 212.5
-    set column(gp_a) 213.5
-    set column(gp_b) 214.5
-    set column(ip) 215.5
-    set column(in) 216.3
+    set column(rfin) 216.5
+    set column(x) 217.5
+    set column(gp_inv) 218.5
+    set column(gp_a) 219.5
+    set column(gp_b) 220.5
+    set column(ip) 221.5
+    set column(in) 222.3
     core_paint metal3 0 102.0 [expr {$column(rfin) + 0.2}] 103.0
     core_paint metal3 $row_x 102.0 [expr {$row_x + 1.2}] [expr {$row_y + 2.0}]
     set rfin_y [expr {$res_y + 10.695}]

@@ -26,9 +26,10 @@ proc row_mos {name model length fingers x y} {
     row_place $name $x $y
 }
 
-proc row_cap {name size x0 y0} {
+proc row_cap {name size x0 y0 {length ""}} {
+    if {$length eq ""} {set length $size}
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_2 $name w $size l $size nx 1 ny 1
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_2 $name w $size l $length nx 1 ny 1
     select cell $name
     move to [row_um $x0] [row_um $y0]
     select clear
@@ -377,7 +378,8 @@ proc draw_lna_row {} {
         incr index
         row_cap b_xc$index 29.4 $x0 [expr {$top_row + 0.6}]
     }
-    row_cap a_xc1 21.7 $a_cap $top_row
+    # gmA's is wider than the squares and overhangs the right edge, where lna_core leaves room.
+    row_cap a_xc1 26.1 $a_cap $top_row 30
 
     # Bottom plates: each column's two squares are joined by a met4 bar across the row gap, with a
     # via stack from the bar down to the gate track. The stacks stand between unit columns, clear
@@ -392,9 +394,9 @@ proc draw_lna_row {} {
         row_rect via1 [expr {$x - 0.13}] [expr {$y + 0.1}] [expr {$x + 0.13}] [expr {$y + 0.4}]
     }
     set gp_y [lindex [dict get $tracks gp_a] 0]
-    row_rect metal3 194.5 [expr {$gp_y - 0.2}] 198.9 [expr {$gp_y + 0.7}]
+    row_rect metal3 194.5 [expr {$gp_y - 0.2}] 204.0 [expr {$gp_y + 0.7}]
     row_rect via2 197.5 [expr {$gp_y + 0.11}] 197.78 [expr {$gp_y + 0.39}]
-    row_rect via3 198.2 [expr {$gp_y + 0.09}] 198.52 [expr {$gp_y + 0.41}]
+    row_rect via3 203.2 [expr {$gp_y + 0.09}] 203.52 [expr {$gp_y + 0.41}]
 
     # Top plates: one met5 bar up each column from the lower square through the row gap and out
     # of the top edge, where lna_core joins them. The bars keep 1.6 um from the bottom-plate strips.

@@ -100,7 +100,7 @@ N -20 750 -40 750 {lab=in}
 C {devices/lab_pin.sym} -40 750 0 0 {name=l15 lab=in}
 N 20 750 130 750 {lab=vss}
 C {devices/lab_pin.sym} 130 750 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_2.sym} -600 0 0 0 {name=C1 model=cap_mim_m3_2 W=21.7 L=21.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -600 0 0 0 {name=C1 model=cap_mim_m3_2 W=26.1 L=30 MF=1 spiceprefix=X}
 N -600 -30 -600 -50 {lab=in}
 C {devices/lab_pin.sym} -600 -50 0 1 {name=l17 lab=in}
 N -600 30 -600 50 {lab=gp}
@@ -131,6 +131,6 @@ T {PMOS unit, its width sets the g2 null} -20 70 0 0 0.3 0.3 {}
 T {cascode on vcasp} -20 320 0 0 0.3 0.3 {}
 T {cascode on vcasn} -20 570 0 0 0.3 0.3 {}
 T {one unit of the lna_gmb row} -20 820 0 0 0.3 0.3 {}
-T {0.94 pF, 1/11 of the lna_gmb coupling, top plate on in} -620 70 0 0 0.3 0.3 {}
+T {1.57 pF, larger than 1/11 of lna_gmb because the drawn gp node loads it, which moved the g2 null; top plate on in} -620 70 0 0 0.3 0.3 {}
 T {bias feed, 21 kohm} -920 70 0 0 0.3 0.3 {}
 T {sense, 50 kohm to the output loop} 580 570 0 0 0.3 0.3 {}
