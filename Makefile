@@ -35,6 +35,7 @@ clean:
 
 # LAYOUT
 # Magic runs in the layout folder, where the generated device cells land too.
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := build/layout
 LAYOUT_SOURCES := layout/lna_core.tcl layout/lna_row.tcl layout/lna_sw.tcl

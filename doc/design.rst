@@ -2,7 +2,8 @@ Design notes
 ============
 
 These notes give the choices behind the schematic and the runs that back
-them. Figures marked "sim" come from ``signoff sim signoff/lna.toml BENCH
+them. The drawn core, and what its extraction changed, are in
+``doc/layout.rst``. Figures marked "sim" come from ``signoff sim signoff/lna.toml BENCH
 --corner CORNER --samples 0`` on the schematic netlists at the commit that
 added the note, and the mismatch figures from the same command with
 ``--samples N``.
@@ -39,9 +40,11 @@ gmA and gmB are built from one cascoded unit:
      - sets the gm2 null of the push-pull unit
 
 gmA is one unit and gmB eleven, each device of each unit its own instance.
-Each stage's PMOS gate is coupled from its input by a MIM capacitor scaled
-with the unit count (10.4 pF for gmB, 0.94 pF for gmA) and fed from ``pb_a``
-or ``pb_b`` through 21 kohm. Each output has a 50 kohm sense resistor to
+Each stage's PMOS gate is coupled from its input by a MIM capacitor, 10.5 pF
+for gmB and 1.57 pF for gmA, and fed from ``pb_a`` or ``pb_b`` through
+21 kohm. gmA's was scaled with the unit count (0.94 pF) until the drawn core
+showed that its gate node's own capacitance had moved the g2 null
+(``doc/layout.rst``). Each output has a 50 kohm sense resistor to
 ``sense_a`` or ``sense_b``.
 
 The PMOS unit width was swept in fingers of 5 um with the ``iip2_diag``
@@ -50,8 +53,8 @@ bench at tt and ``ss_cold``. Eighteen to twenty-two fingers gave +23.2,
 +19.8 dBm at ``ss_cold``. The null lies near nineteen fingers at tt and
 twenty-one at ``ss_cold``, so twenty gives the best worst case.
 
-Each output drives its switch through 20 pF (four 50 by 50 um MIM
-capacitors, top plate on the stage node), so no DC reaches the switches or
+Each output drives its switch through 20 pF (twelve 28.8 um MIM squares,
+top plate on the stage node), so no DC reaches the switches or
 the TIA. The switches are 800 um at L = 0.15 um, 4.1 ohm at ``ss_cold``, where
 body effect leaves them about 0.14 V of overdrive. A 400 um switch gave an
 IIP2 of only +3.9 dBm there.

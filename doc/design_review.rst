@@ -78,10 +78,14 @@ was added all the same.
        CI's time limit on 2 cores.
      - serious
      - IIP2 mismatch cut to 6 samples at three corners, both tones in one
-       deck. The timing of one extracted ``iip2`` and one ``function`` run is
-       taken once the core is drawn.
-     - not covered yet: the core is not drawn. The timing run comes with the
-       layout and is listed in ``signoff/pending``.
+       deck. On the drawn core one ``function`` and one ``iip2`` run at tt
+       took 431 and 414 s with one transistor per finger, against 25 and
+       27 s on the schematic, which puts a sign-off near 56 minutes on 8
+       cores. The sign-off therefore simulates our own extraction with the
+       fingers merged (all of Magic's capacitance kept), through the core's
+       ``extracted`` key: 36 and 35 s per run.
+     - the timing record in ``doc/layout.rst``; the whole CI took CI_TIME s on
+       this 8-core machine
    * - 7
      - Adding the spectra of the two runs with the Rx tone inverted doubles
        IM2, so a true +10 dBm IIP2 is recorded as +4 dBm.
@@ -131,10 +135,13 @@ was added all the same.
        extra 0.15 pF on ``x`` can take the phase margin from 47 to 44 degrees
        while the schematic still reads 47.
      - serious
-     - Not built yet: the core is not drawn. When it is, the wire loads stay
-       in every schematic run, updated to the extracted values and left out
-       only for LVS, and the stability bench also runs on the extracted core.
-     - listed in ``signoff/pending``
+     - The core is drawn, and every bench that instantiates ``lna`` runs on
+       its extraction, so the wire loads left ``netlist/lna_core.spice``. The
+       Rf loop margin is taken from the open-input impedance of the drawn
+       core, with no loop broken inside it. The schematic copy that keeps
+       Tian's probe for a cross-check takes its loads from the extraction.
+     - every row of ``signoff/lna.toml`` on the extracted core;
+       ``stability_pm`` and ``stability_zin``; ``make stability-check``
 
 Review of the first cut
 -----------------------

@@ -248,3 +248,51 @@ degrees (loop b at slow_cold, 71 degrees before).
 Splitting the upper half of the vset divider for the vhigh tap moved vset
 down by about 2 mV, because each half now has two resistors and the same
 number of contact heads. The level error is unchanged.
+
+Input match lost under the coupling plates
+------------------------------------------
+
+The first drawing put the coupling capacitors on the met3/met4 MIM over the
+row, with their bottom plates on the PMOS gate nodes 0.4 um above the row's
+met2 straps. The extraction gave ``xb_gp`` 0.59 pF and ``xinv_gp`` 0.32 pF to
+vdd, vss and the stack nodes besides their coupling to ``rfin``. Through
+10.5 and 7.2 pF of coupling nearly all of it loads the input, which rose to
+1.8 pF at 960 MHz at tt, and the PMOS gates lost about 5 % of their drive.
+``signoff sim signoff/lna.toml ac`` read S11 of -7.28 dB at ``sf_hot`` and
+-7.61 dB at ``ff_hot_high_passives``, against the -8 dB limit, and gm fell to
+32.4 mS at ``sf_hot``.
+
+A scratch copy of that run with the gate-node capacitances other than the
+coupling removed read -10.15 dB and 34.8 mS, and one with them scaled to 0.3
+read -9.17 dB. We moved the coupling capacitors to the met4/met5 MIM, whose
+bottom plate sits 1.7 um above met2, and joined their top plates on met5.
+The gate nodes then carry 0.36 and 0.19 pF, and the same bench read -8.43 dB
+and 33.8 mS at ``sf_hot``.
+
+gmA's g2 null moved on the drawn core
+-------------------------------------
+
+On the drawn core ``iip2_diag`` read +9.2 dBm at ``ff_hot_high_passives``
+(+10.9 on the schematic) and +13.0 dBm at ``ss_cold``. In scratch copies of
+the ``ff_hot_high_passives`` run, removing the extracted capacitance of
+``xa_gp`` alone gave +11.5 dBm, while removing that of ``xb_gp`` or
+``xinv_gp`` moved it by 0.2 dB at most. The 59 fF on gmA's PMOS gate besides
+its 0.94 pF coupling cut the PMOS drive by about 5 %, which moved the stage
+off its g2 null. Raising the coupling in the copies gave +10.3, +11.2 and +12.1 dBm at
+24, 26 and 28 um squares, and at tt +27.1 dBm for 28 um against +23.2 dBm for
+30 um, which is past the null there.
+
+gmA's coupling is now a 26.1 by 30 um plate (783 um^2, as a 28 um square),
+since the generator draws at most 30 um a side, and it overhangs the row's
+right edge. ``iip2_diag`` then reads +11.9 dBm at ``ff_hot_high_passives``,
++17.3 dBm at ``ss_cold`` and +28.6 dBm at tt.
+
+Planted fault unmeasured on the drawn core
+------------------------------------------
+
+The planted fault ``gma_sense_on_input.patch`` changed only the schematic.
+Once the sign-off simulated the drawn core, it refused the run, because the
+extracted core no longer matched the schematic, and ``dc_level`` came out
+unmeasured, which counts as no catch. The patch now moves the sense resistor
+in the layout too, and its build extracts the core again. ``dc_level`` then
+reads 706 mV at tt against the 50 mV limit.

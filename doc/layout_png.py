@@ -6,8 +6,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# Layers shown, so that the devices, both metals of the routing and the MIM plates stay readable.
-SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44), (66, 13)}
+# Layers shown: wells, diffusion, poly, li1, the five metals and both MIM top plates.
+SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20), (89, 44), (97, 44)}
 
 
 def main():
@@ -30,9 +30,10 @@ def main():
         layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.zoom_fit()
-    box = view.box()
+    cell = view.cellview(0).layout().top_cell()
+    box = cell.dbbox().enlarged(2.0, 2.0)
     height = max(1, int(args.width * box.height() / box.width()))
+    view.zoom_box(box)
     view.save_image(args.png, args.width, height)
     print(f"layout_png: wrote {args.png} ({args.width} x {height})")
 

@@ -41,20 +41,27 @@ def read_table(path):
     return rows
 
 
-def typical_values(path):
-    values = {}
+NETLISTS = {"layout": "extracted", "schematic": "schematic"}
+
+
+def read_values(path):
+    """The typical value of each row and the netlists its figures came from."""
+    typical, netlists = {}, {}
     with open(path, newline="") as table:
         for row in csv.DictReader(table):
+            if row["netlist"] not in NETLISTS:
+                raise ResultsError(f"{path}: netlist '{row['netlist']}' of row {row['row']}")
+            netlists.setdefault(row["row"], set()).add(NETLISTS[row["netlist"]])
             if row["where"] == "tt":
-                values[row["row"]] = row["value"]
-    return values
+                typical[row["row"]] = row["value"]
+    return typical, netlists
 
 
 def results_table(run, configuration):
     spec = Path(run) / "spec"
     names = rows_by_about(configuration)
-    typical = typical_values(spec / "values.csv")
-    lines = ["| Figure | Limit | tt | Worst | Where | Status |", "|---|---|---|---|---|---|"]
+    typical, netlists = read_values(spec / "values.csv")
+    lines = []
     for row in read_table(spec / "table.md"):
         if not names.get(row["Row"]):
             raise ResultsError(f"no row of {configuration} is about '{row['Row']}'")
@@ -62,19 +69,30 @@ def results_table(run, configuration):
         unit = row["Unit"]
         tt = f"{float(typical[name]):.4g} {unit}" if name in typical else ""
         worst = f"{row['Worst']} {unit}" if row["Worst"] else ""
-        lines.append(f"| {row['Row']} (`{name}`) | {row['Limit']} {unit} | {tt} | {worst} | {row['Where']} | {row['Status']} |")
-    return "\n".join(lines)
+        netlist = " and ".join(sorted(netlists.get(name, ())))
+        lines.append(f"| {row['Row']} (`{name}`) | {row['Limit']} {unit} | {tt} | {worst} | {row['Where']} "
+                     f"| {netlist} | {row['Status']} |")
+    return lines
+
+
+HEADER = ["| Figure | Limit | tt | Worst | Where | Netlist | Status |", "|---|---|---|---|---|---|---|"]
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("run", help="the sign-off run's folder, for example build/signoff/lna")
-    parser.add_argument("--configuration", default="signoff/lna.toml")
+    parser.add_argument("runs", nargs="+", help="sign-off run folders, for example build/signoff/lna")
+    parser.add_argument("--configuration", help="the configuration of a single run (default: signoff/NAME.toml)")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--named", required=True, help="the run, as the README names it under the table")
     arguments = parser.parse_args()
     try:
-        table = results_table(arguments.run, arguments.configuration)
+        if arguments.configuration and len(arguments.runs) > 1:
+            raise ResultsError("--configuration names the configuration of one run only")
+        lines = list(HEADER)
+        for run in arguments.runs:
+            configuration = arguments.configuration or f"signoff/{Path(run).name}.toml"
+            lines += results_table(run, configuration)
+        table = "\n".join(lines)
         readme = Path(arguments.readme)
         text = readme.read_text()
         if text.count(BEGIN) != 1 or text.count(END) != 1:

@@ -46,18 +46,13 @@ proc core_port {name layer x0 y0 x1 y1} {
 
 # Resistor ends: one contact rectangle per strip end, sorted left to right, as {top bottom} pairs.
 proc core_res_ends {name} {
-    set ends {}
-    foreach rect [core_rects $name xpolycontact] {
-        lappend ends $rect
-    }
-    set ends [lsort -real -index 0 $ends]
+    set ends [lsort -real -index 0 [core_rects $name xpolycontact]]
     set pairs {}
     foreach {a b} $ends {
         if {[lindex $a 1] > [lindex $b 1]} {lappend pairs [list $a $b]} else {lappend pairs [list $b $a]}
     }
     return $pairs
 }
-
 
 proc core_grid {values} {
     set out {}

@@ -81,7 +81,15 @@ def merge(text, ports=None):
                 groups.setdefault(key, []).append((name, drain, source, params))
                 fingers += 1
                 continue
-        elif line[0] not in "Cc":
+        elif line[0] in "Cc":
+            # Magic appends **FLOATING to some capacitors. Only the nets and the value are kept.
+            fields = line.split()
+            if len(fields) == 5 and fields[4] == "**FLOATING":
+                fields = fields[:4]
+            if len(fields) != 4:
+                raise NetlistError(f"capacitor with other than two nets and a value: {line}")
+            line = " ".join(fields)
+        else:
             raise NetlistError(f"unexpected statement: {line}")
         others.append(line)
 

@@ -101,3 +101,10 @@ def test_dummies_on_one_rail_are_left_out():
     merged, before, after = merge(text)
     assert (before, after) == (2, 1)
     assert devices(merged)[0][:5] == ["X1", "a", "g", "vss", "vss"]
+
+
+def test_floating_marks_dropped_and_bad_capacitors_refused():
+    text = ".subckt core a vss\nC0 a vss 5.4f **FLOATING\n.ends\n"
+    assert "C0 a vss 5.4f\n" in merge(text)[0]
+    with pytest.raises(NetlistError):
+        merge(".subckt core a vss\nC0 a vss\n.ends\n")

@@ -35,7 +35,7 @@ def test_known_table(tmp_path):
     result = run(tmp_path / "run", readme)
     assert result.returncode == 0, result.stderr
     text = readme.read_text()
-    assert f"| {GM_ABOUT} (`gm`) | at least 30 mS | 38.06 mS | 35.48 mS | sf_hot | met on the schematic |" in text
+    assert f"| {GM_ABOUT} (`gm`) | at least 30 mS | 38.06 mS | 35.48 mS | sf_hot | schematic | met on the schematic |" in text
     assert "old table" not in text and text.endswith("\n\nrest\n") and "Run: a test run." in text
 
 
@@ -50,12 +50,54 @@ def test_rows_sharing_a_text_keep_their_order(tmp_path):
     result = run(tmp_path / "run", readme)
     assert result.returncode == 0, result.stderr
     text = readme.read_text()
-    assert text.index("(`function_tt`) | at least 30 mS | 38 mS | 38.0 mS | tt |") < text.index(
-        "(`function`) | at least 30 mS | 38 mS | 35.42 mS | sf_hot |")
+    assert text.index("(`function_tt`) | at least 30 mS | 38 mS | 38.0 mS | tt | schematic |") < text.index(
+        "(`function`) | at least 30 mS | 38 mS | 35.42 mS | sf_hot | schematic |")
 
 
 def test_unknown_row_fails(tmp_path):
     write_run(tmp_path / "run", ["| a row nobody wrote | at least 1 | 2 | mS | tt | 2 | 2 | met |"], [])
+    readme = tmp_path / "README.md"
+    readme.write_text(README)
+    assert run(tmp_path / "run", readme).returncode != 0
+    assert readme.read_text() == README
+
+
+def test_netlists_are_named_per_row(tmp_path):
+    write_run(tmp_path / "run", [f"| {GM_ABOUT} | at least 30 | 34.02 | mS | sf_hot | 34.02 | 39.6 | met |"],
+              ["gm,tt,37.23,mS,layout", "gm,sf_hot,34.02,mS,layout"])
+    readme = tmp_path / "README.md"
+    readme.write_text(README)
+    result = run(tmp_path / "run", readme)
+    assert result.returncode == 0, result.stderr
+    assert "| sf_hot | extracted | met |" in readme.read_text()
+
+    write_run(tmp_path / "mixed", [f"| {GM_ABOUT} | at least 30 | 34.02 | mS | sf_hot | 34.02 | 39.6 | met |"],
+              ["gm,tt,37.23,mS,schematic", "gm,sf_hot,34.02,mS,layout"])
+    result = run(tmp_path / "mixed", readme)
+    assert result.returncode == 0, result.stderr
+    assert "| sf_hot | extracted and schematic | met |" in readme.read_text()
+
+
+def test_two_runs_share_one_table(tmp_path):
+    core_about = "transconductance at 729 MHz with the core extracted and the bias from its schematic"
+    write_run(tmp_path / "lna", [f"| {GM_ABOUT} | at least 30 | 34.02 | mS | sf_hot | 34.02 | 39.6 | met |"],
+              ["gm,tt,37.23,mS,layout"])
+    write_run(tmp_path / "lna_core", [f"| {core_about} | at least 30 | 33.46 | mS | sf_hot | 33.46 | 40.4 | met |"],
+              ["core_gm,tt,37.28,mS,layout"])
+    readme = tmp_path / "README.md"
+    readme.write_text(README)
+    command = [sys.executable, str(ROOT / "doc" / "results.py"), str(tmp_path / "lna"), str(tmp_path / "lna_core"),
+               "--readme", str(readme), "--named", "a test run"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    text = readme.read_text()
+    assert text.count("| Figure |") == 1
+    assert text.index("(`gm`)") < text.index("(`core_gm`) | at least 30 mS | 37.28 mS | 33.46 mS | sf_hot | extracted |")
+
+
+def test_unknown_netlist_fails(tmp_path):
+    write_run(tmp_path / "run", [f"| {GM_ABOUT} | at least 30 | 35.48 | mS | sf_hot | 35.48 | 40.01 | met |"],
+              ["gm,tt,38.0562,mS,guessed"])
     readme = tmp_path / "README.md"
     readme.write_text(README)
     assert run(tmp_path / "run", readme).returncode != 0
