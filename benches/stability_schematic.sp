@@ -14,14 +14,14 @@ Xgmb gate in sense_b pb_b vcasn vcasp vdd vss lna_gmb
 Xsw ip in outp outn vdd vdd vss lna_sw
 Xbias pb_inv pb_a pb_b vcasn vcasp sense_a sense_b vdd vss lna_bias
 Xdecap vdd vss lna_decap
-Cw1 gate vss 121.8f
-Cw2 x vss 128.7f
-Cw3 ip vss 92.2f
-Cw4 in vss 368.2f
+Cw1 gate vss 121.9f
+Cw2 x vss 129.9f
+Cw3 ip vss 92.5f
+Cw4 in vss 368.3f
 Cw5 outp vss 227.3f
 Cw6 outn vss 225.6f
-Cw7 sense_a vss 3.3f
-Cw8 sense_b vss 3.1f
+Cw7 sense_a vss 2.4f
+Cw8 sense_b vss 2.4f
 .ends
 
 * TIA BIAS
