@@ -59,8 +59,8 @@ below. A second boost that acts from above mended it (start-up attempt 6).
 Figures
 -------
 
-``make crossings`` on the final schematic (ac, noise, dc, loops and
-stability benches at each crossing):
+``make crossings`` on the drawn core (ac, noise, dc, loops and stability
+benches at each crossing, the core from its extraction):
 
 .. list-table::
    :header-rows: 1
@@ -71,42 +71,42 @@ stability benches at each crossing):
      - slow_low_passives
      - ff_hot_high_passives
    * - gm, mS
-     - 37.71
-     - 34.95
-     - 37.90
-     - 35.50
+     - 36.86
+     - 34.27
+     - 37.41
+     - 34.11
    * - worst S11, dB
-     - -16.09
-     - -16.13
-     - -17.98
-     - -12.48
+     - -11.44
+     - -11.78
+     - -13.38
+     - -8.71
    * - worst NF, dB
-     - 1.96
-     - 3.02
-     - 2.03
-     - 2.91
+     - 2.13
+     - 3.23
+     - 2.16
+     - 3.22
    * - smallest V_DS - V_DSAT, mV
-     - 112.3
-     - 96.9
-     - 100.0
-     - 231.4
+     - 114.4
+     - 99.1
+     - 102.3
+     - 233.1
    * - output level error, mV
-     - 6.11
-     - 6.18
-     - 6.45
-     - 0.78
+     - 6.07
+     - 6.20
+     - 6.41
+     - 0.80
    * - loop a margin, deg
-     - 68.7
-     - 110.1
-     - 68.8
-     - 110.4
+     - 64.7
+     - 108.5
+     - 64.7
+     - 108.6
    * - loop b margin, deg
-     - 56.3
-     - 101.1
-     - 56.6
-     - 101.9
+     - 57.4
+     - 98.8
+     - 57.6
+     - 99.7
    * - inverter loop margin, deg
-     - 105.1
+     - 105.2
      - 105.5
      - 105.9
      - 103.5
@@ -114,25 +114,27 @@ stability benches at each crossing):
      - 0.362
      - 0.346
      - 0.365
-     - 0.334
-   * - Rf loop margin, Tian / from Z_in, deg
-     - 64.8 / 61.5
-     - 66.2 / 62.9
-     - 65.5 / 62.0
-     - 64.3 / 61.5
+     - 0.335
+   * - Rf loop margin from Z_in, deg
+     - 62.6
+     - 63.7
+     - 62.9
+     - 62.4
    * - smallest Re(Z_in), ohm
-     - 0.478
-     - 0.456
-     - 0.492
-     - 0.442
+     - 0.343
+     - 0.344
+     - 0.357
+     - 0.327
 
-The ``function`` bench at the crossings (``signoff sim
-diagnostics/lna_diag.toml function --corner C --samples 0``, same schematic)
-gave start-up times of 5.75, 4.61, 4.45 and 7.20 us, and transconductance of
-37.6, 34.9, 37.8 and 35.5 mS, in the order of the table. At
-``ff_hot_high_passives`` the spread reads 1.48 dB and ``iip2_diag`` reads
-+10.9 dBm, above the +10 dBm limit but under our +13 dBm aim: the
-constant-gm bias gives less current there than at ``ff_hot`` (5.6 against
-7.6 mA in gmB), and the gm2 null of the fast devices needs more.
+On the schematic, before the core was drawn, the same run read S11 of
+-12.5 dB and gm of 35.5 mS at ``ff_hot_high_passives``, and the ``function``
+bench at the crossings (``signoff sim diagnostics/lna_diag.toml function
+--corner C --samples 0``) gave start-up times of 5.75, 4.61, 4.45 and 7.20 us
+in the order of the table. On the drawn core ``function`` at
+``ff_hot_high_passives`` reads a start-up of 7.10 us and 34.1 mS, and
+``iip2_diag`` reads +11.9 dBm, above the +10 dBm limit but under our +13 dBm
+aim: the constant-gm bias gives less current there than at ``ff_hot`` (5.7
+against 7.8 mA in gmB), and the gm2 null of the fast devices needs more.
 
-Every figure meets its row at every crossing.
+Every figure meets its row at every crossing. S11 at
+``ff_hot_high_passives`` keeps 0.71 dB.

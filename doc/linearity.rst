@@ -14,12 +14,14 @@ The kit's nfet_01v8 model uses the 40/60 charge partition (xpart = 0),
 which is not smooth at V_DS = 0. Behind the output coupling capacitors each
 held-on switch carries no DC at all, so the kink adds a second harmonic
 proportional to the tone amplitude rather than its square. In the ``iip2``
-bench, which is the product as it is, the second harmonic rises only 4.6 to
-6.5 dB per 6 dB at every corner, the signature of that kink.
+bench, which is the product as it is, the second harmonic rises only 3.9 to
+9.1 dB per 6 dB at the six corners on the drawn core (4.6 to 6.5 on the
+schematic), the signature of that kink.
 
-Higher levels do not open a window. Copies of the ``iip2`` deck from
-``signoff sim`` at each corner, with the run's ``.spiceinit`` and the levels
-moved, gave these slopes over the two steps (dB per 6 dB):
+Higher levels do not open a window. On the schematic, copies of the
+``iip2`` deck from ``signoff sim`` at each corner, with the run's
+``.spiceinit`` and the levels moved, gave these slopes over the two steps
+(dB per 6 dB):
 
 .. list-table::
    :header-rows: 1
@@ -49,14 +51,16 @@ levels is both above the kink and below the circuit's higher-order terms at
 every corner, so the ``iip2`` and ``iip2_mismatch`` rows stay open with a
 reason that names the charge partition.
 
-The ``iip2_diag`` bench stands in for them as a row of our own. It builds a
-copy of the core from its leaves with the same tones and load, and holds
-each switch off V_DS = 0 with about 1.7 mA of DC fed through kit resistors
-in the bench. Every one of its runs meets the square-law check, and the two
+The ``iip2_diag`` bench stands in for them as a row of our own. It runs the
+drawn core with the same tones and load, and holds each switch off V_DS = 0
+with about 1.7 mA of DC fed by bench mirrors into the switch sources
+(``xsw_swp`` and ``xsw_swn``, which the layout labels) and taken back at the
+TIA side. Every one of its runs meets the square-law check, and the two
 fitted g2 agree within a few percent, so it measures the circuit.
 
-``make iip2-diag`` runs both decks at the five corners (``iip2_window`` is
-the ``iip2`` deck with its figures printed where the row refuses them):
+``make iip2-diag`` runs both decks at the five corners on the drawn core
+(``iip2_window`` is the ``iip2`` deck with its figures printed where the row
+refuses them):
 
 .. list-table::
    :header-rows: 1
@@ -67,51 +71,52 @@ the ``iip2`` deck with its figures printed where the row refuses them):
      - ``iip2_diag``: HD2 slopes
      - ``iip2_diag``: IIP2, dBm
    * - tt
-     - 5.26, 4.70
-     - +5.9
-     - 12.04, 11.83
-     - +28.0
+     - 5.35, 4.64
+     - +3.2
+     - 12.03, 11.76
+     - +28.6
    * - ss_cold
-     - 6.15, 6.51
-     - -1.2
-     - 12.09, 12.48
-     - +23.2
+     - 6.28, 6.69
+     - -3.8
+     - 12.06, 12.21
+     - +17.3
    * - ff_hot
-     - 6.02, 6.31
-     - +6.3
-     - 12.15, 11.90
-     - +29.2
+     - 5.90, 5.86
+     - +3.8
+     - 11.97, 11.95
+     - +34.6
    * - sf_hot
-     - 6.03, 6.08
-     - -0.1
-     - 11.64, 11.88
-     - +32.4
+     - 5.97, 5.95
+     - -2.6
+     - 12.24, 12.12
+     - +34.3
    * - fs_cold
-     - 4.95, 4.54
-     - +11.3
-     - 12.06, 11.70
-     - +29.9
+     - 4.96, 3.90
+     - +8.5
+     - 12.02, 11.52
+     - +29.2
+
+On the schematic the same decks read +28.0, +23.2, +29.2, +32.4 and
++29.9 dBm. The drawn core first read less (+9.2 dBm at
+``ff_hot_high_passives``), because the capacitance of gmA's PMOS gate node
+moved its g2 null; gmA's coupling capacitor was widened for it (IIP2 attempt
+5). ``ss_cold`` is the lowest of the five corners now.
 
 Over six mismatch samples (``signoff sim signoff/lna.toml iip2_diag
---corner C --samples 6``) the ``iip2_diag`` figure ranges from +25.6 to
-+29.0 dBm at tt and +27.8 to +30.7 dBm at ``fs_cold``. At ``sf_hot`` four
-samples read +21.8 to +40.7 dBm, and samples 2 and 3 are refused: they sit on
-the gm2 null (g2 of 0.13 and 0.19 mA/V^2, about +50 dBm), so g4 moves their
-second harmonic by more than 3 dB at -40 dBm, and lower levels give no square
-law either (IIP2 attempt 4). That row stays open for those two samples. The
-worst measured case over the five corners and the samples, +21.8 dBm, leaves
-11.8 dB over the +10 dBm limit and 8.8 dB over our +13 dBm aim. The six
-``iip2`` samples at tt were all refused, with HD2 rising about 6 dB per
-6 dB.
+--corner C --samples 6``) on the drawn core the ``iip2_diag`` figure ranges
+from +23.4 to +37.2 dBm at tt, +24.7 to +31.1 dBm at ``sf_hot`` and +24.7 to
++37.2 dBm at ``fs_cold``, every run inside the square-law window. The
+schematic had two ``sf_hot`` samples on the gm2 null, which the window
+refused (IIP2 attempt 4).
 
 Scratch decks copied out of a run must keep the run's ``.spiceinit``: without
 the kit's ``ngbehavior=hsa`` the same ``iip2_diag`` deck read +12.5 dBm at
-``ss_cold`` (see the design failures).
+``ss_cold`` on the schematic (see the design failures).
 
 At the crossing of fast transistors with high passives (ff, 1.98 V, 110 C,
-res and cap high) ``iip2_diag`` reads +10.9 dBm, because the constant-gm
-bias lowers the current there and the gm2 null moves. It is above the limit
-but under our aim, see the crossings record.
+res and cap high) ``iip2_diag`` reads +11.9 dBm on the drawn core, because
+the constant-gm bias lowers the current there and the gm2 null moves. It is
+above the limit but under our +13 dBm aim, see the crossings record.
 
 Two-tone check
 --------------

@@ -190,3 +190,35 @@ scratch copy, sample 2 read 13.6 and 13.1 dB per 6 dB at -64, -58 and
 +25.8 dBm). Every reading of
 the two samples lies above +41 dBm. The row stays open for these two
 samples, with this reason, in ``signoff/pending``.
+
+Attempt 5: the drawn core
+-------------------------
+
+On the extracted core, with the coupling capacitors already on met4/met5,
+``iip2_diag`` read +9.2 dBm at ``ff_hot_high_passives``, under the +10 dBm
+limit, and +13.0 dBm at ``ss_cold`` (``signoff sim signoff/lna.toml
+iip2_diag --corner C --samples 0``). The extracted capacitance of gmA's
+PMOS gate node moved the stage off its g2 null (see the design failures).
+
+What changed: gmA's coupling capacitor from a 21.7 um square (0.94 pF) to a
+26.1 by 30 um plate (1.57 pF), chosen from copies of the run with 24, 26, 28
+and 30 um squares.
+
+Figures, same command on the drawn core:
+
+=======================  ==========  ==========
+Corner                   21.7 um     26.1 x 30
+=======================  ==========  ==========
+tt                       +21.7       +28.6
+ss_cold                  +13.0       +17.3
+ff_hot                   +21.6       +34.6
+sf_hot                   +19.5       +34.3
+fs_cold                  +20.7       +29.2
+ff_hot_high_passives     +9.2        +11.9
+=======================  ==========  ==========
+
+With six mismatch samples at each of tt, ``sf_hot`` and ``fs_cold``
+(``--samples 6``), every run of the wider plate lies inside the square-law
+window, from +23.4 to +37.2 dBm, so no sample sits on the null any more and
+``iip2_diag_mismatch`` is met. The ``iip2`` bench still refuses every run,
+with HD2 rising 3.9 to 9.1 dB per 6 dB.
