@@ -100,7 +100,9 @@ each drawn device back into one transistor of nf fingers, summing the
 diffusion areas per net and leaving out the dummies. Every capacitor is kept.
 ``signoff/lna.toml`` gives the result to the sign-off through the core's
 ``extracted`` key, and the sign-off matches it against the schematic before
-each run.
+each run. The sign-off's table then says "met on the schematic" for rows run
+on it, although the figures are those of the drawn core: S11 at tt reads
+-11.22 dB there and -16.22 dB with ``--schematic``.
 
 ``signoff/lna_core.toml`` lists the drawn core alone: both DRC decks, LVS and
 the locked ``core_gm`` row on the sign-off's own extraction, one transistor

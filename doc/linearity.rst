@@ -127,7 +127,8 @@ The fit is checked against the specification's two-tone case: Rx at
 switches). The deck runs twice with the Rx tone inverted and takes half the
 sum of the two spectra of i_d at 729 MHz, which removes the Rx tone and
 keeps IM2 once. IM2 is referred to the input through the gm of the same deck,
-and IIP2 = P_Tx + P_blocker - P_IM2. ``make two-tone`` gave:
+and IIP2 = P_Tx + P_blocker - P_IM2. ``make two-tone`` on the drawn core
+gave:
 
 .. list-table::
    :header-rows: 1
@@ -137,17 +138,18 @@ and IIP2 = P_Tx + P_blocker - P_IM2. ``make two-tone`` gave:
      - IIP2, two tones
      - IIP2, ``iip2_diag`` fit
    * - tt
-     - -82.7
-     - +26.7 dBm
-     - +28.0 dBm
+     - -90.0
+     - +34.0 dBm
+     - +28.6 dBm
    * - ss_cold (for information)
-     - -67.6
-     - +11.6 dBm
-     - +23.2 dBm
+     - -73.2
+     - +17.2 dBm
+     - +17.3 dBm
 
-At tt the two agree within 1.3 dB. At ``ss_cold`` the two-tone figure is
-11.6 dB below the fit. There ``x`` swings about 8 times the input, about
-0.12 V at the Tx level, and the units run with the least overdrive. As on
-the first cut, we take gmA's higher-order terms to be the cause, but we have
-not separated the two stages' shares at these levels. The first cut read +12.0 dBm at tt and +6.3 dBm at
+At tt the two-tone figure lies 5.4 dB above the fit, and at ``ss_cold`` the
+two agree within 0.1 dB. On the schematic, before gmA's coupling was
+widened, the same check read +26.7 dBm at tt (fit +28.0) and +11.6 dBm at
+``ss_cold`` (fit +23.2), where ``x`` swings about 8 times the input and the
+units run with the least overdrive. We have not separated the two stages'
+shares at these levels. The first cut read +12.0 dBm at tt and +6.3 dBm at
 ``ss_cold`` in the same test.

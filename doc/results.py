@@ -1,6 +1,7 @@
 """Write the README's results table from one sign-off run's spec/table.md and spec/values.csv."""
 import argparse
 import csv
+import json
 import sys
 import tomllib
 from pathlib import Path
@@ -11,6 +12,33 @@ END = "<!-- end of results -->"
 
 class ResultsError(Exception):
     pass
+
+
+def own_extractions(configuration):
+    """Netlists that the configuration's drawn cells are simulated from through their extracted key."""
+    paths = set()
+    pending = [Path(configuration)]
+    while pending:
+        data = tomllib.loads(pending.pop().read_text())
+        if "include" in data:
+            pending.append(Path(data["include"]))
+        paths.update(cell["extracted"] for cell in data.get("cell", []) if "extracted" in cell)
+    return paths
+
+
+def simulated_extraction(run, configuration):
+    """Whether the run simulated one of the configuration's own extracted netlists.
+
+    signoff writes "schematic" in the netlist column of values.csv for a cell given by its extracted
+    key, so the run's list of inputs tells whether the drawn core was simulated.
+    """
+    report = Path(run) / "report.json"
+    if not report.is_file():
+        raise ResultsError(f"{report}: missing")
+    inputs = json.loads(report.read_text()).get("inputs")
+    if not isinstance(inputs, dict):
+        raise ResultsError(f"{report}: no inputs")
+    return bool(own_extractions(configuration) & set(inputs))
 
 
 def rows_by_about(configuration):
@@ -44,14 +72,17 @@ def read_table(path):
 NETLISTS = {"layout": "extracted", "schematic": "schematic"}
 
 
-def read_values(path):
+def read_values(path, own_extraction=False):
     """The typical value of each row and the netlists its figures came from."""
     typical, netlists = {}, {}
     with open(path, newline="") as table:
         for row in csv.DictReader(table):
             if row["netlist"] not in NETLISTS:
                 raise ResultsError(f"{path}: netlist '{row['netlist']}' of row {row['row']}")
-            netlists.setdefault(row["row"], set()).add(NETLISTS[row["netlist"]])
+            netlist = NETLISTS[row["netlist"]]
+            if own_extraction and netlist == "schematic":
+                netlist = "extracted"
+            netlists.setdefault(row["row"], set()).add(netlist)
             if row["where"] == "tt":
                 typical[row["row"]] = row["value"]
     return typical, netlists
@@ -60,7 +91,7 @@ def read_values(path):
 def results_table(run, configuration):
     spec = Path(run) / "spec"
     names = rows_by_about(configuration)
-    typical, netlists = read_values(spec / "values.csv")
+    typical, netlists = read_values(spec / "values.csv", simulated_extraction(run, configuration))
     lines = []
     for row in read_table(spec / "table.md"):
         if not names.get(row["Row"]):

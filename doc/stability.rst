@@ -16,8 +16,8 @@ damping. The least damped pair counts.
 Together with ``re_zin_min_ohm`` at or above zero from 10 MHz to 20 GHz, the
 margin with the input open shows the IP stable with any passive source.
 
-The drawn core, at each corner (``signoff sim signoff/lna.toml stability
---corner C --samples 0``):
+The drawn core, at each corner (the ``stability`` bench in the sign-off run
+that the README's results table names):
 
 .. list-table::
    :header-rows: 1
@@ -26,22 +26,22 @@ The drawn core, at each corner (``signoff sim signoff/lna.toml stability
      - Margin from Z_in, deg
      - Smallest Re(Z_in), ohm
    * - tt
-     - 62.7
-     - 0.35
+     - 62.2
+     - 0.34
    * - ss_cold
-     - 62.7
+     - 62.3
      - 0.33
    * - ff_hot
-     - 63.5
+     - 63.0
      - 0.35
    * - sf_hot
-     - 63.1
+     - 62.8
      - 0.33
    * - fs_cold
-     - 62.6
+     - 62.2
      - 0.36
    * - ff_hot_high_passives
-     - 62.8
+     - 62.4
      - 0.33
 
 Schematic cross-check
@@ -62,21 +62,11 @@ capacitor are left out, because they lie in parallel with a capacitor of
 several picofarads and load neither net. A test checks the loads against the
 extraction.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Tian, deg
-     - From Z_in, deg
-   * - tt
-     - 59.9
-     - 57.1
-   * - ss_cold
-     - 60.0
-     - 57.1
-   * - sf_hot
-     - 60.4
-     - 57.5
+``make stability-check`` at tt on the final layout gave 59.7 degrees from
+Tian's probe and 57.0 degrees from Z_in on the schematic copy, against 62.2
+degrees on the drawn core. Runs of the same bench before gmA's coupling
+capacitor was widened read 60.0 and 57.1 degrees at ``ss_cold`` and 60.4
+and 57.5 degrees at ``sf_hot``.
 
 The impedance method reads about 2.8 degrees below Tian's on the same copy,
 as it did with the estimated wire loads (64.3 and 61.2 degrees at ss_cold),

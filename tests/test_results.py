@@ -1,3 +1,4 @@
+import json
 import subprocess
 import sys
 
@@ -12,9 +13,10 @@ GM_ABOUT = "differential output current per volt of source open-circuit voltage 
 README = "# IP\n\n" + results.BEGIN + "\nold table\n" + results.END + "\n\nrest\n"
 
 
-def write_run(folder, table_rows, values):
+def write_run(folder, table_rows, values, inputs=None):
     spec = folder / "spec"
     spec.mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps({"inputs": inputs or {"benches/ac.sp": "0"}}))
     lines = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
     lines += table_rows
     (spec / "table.md").write_text("\n".join(lines) + "\n")
@@ -78,6 +80,18 @@ def test_netlists_are_named_per_row(tmp_path):
     assert "| sf_hot | extracted and schematic | met |" in readme.read_text()
 
 
+def test_own_extraction_is_named_extracted(tmp_path):
+    # signoff writes "schematic" for a cell simulated from its extracted key
+    write_run(tmp_path / "run", [f"| {GM_ABOUT} | at least 30 | 34.02 | mS | sf_hot | 34.02 | 39.6 | met |"],
+              ["gm,tt,37.23,mS,schematic", "gm,sf_hot,34.02,mS,schematic"],
+              {"build/layout/lna_core_merged.spice": "0", "benches/ac.sp": "0"})
+    readme = tmp_path / "README.md"
+    readme.write_text(README)
+    result = run(tmp_path / "run", readme)
+    assert result.returncode == 0, result.stderr
+    assert "| sf_hot | extracted | met |" in readme.read_text()
+
+
 def test_two_runs_share_one_table(tmp_path):
     core_about = "transconductance at 729 MHz with the core extracted and the bias from its schematic"
     write_run(tmp_path / "lna", [f"| {GM_ABOUT} | at least 30 | 34.02 | mS | sf_hot | 34.02 | 39.6 | met |"],
@@ -104,7 +118,7 @@ def test_unknown_netlist_fails(tmp_path):
     assert readme.read_text() == README
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "no markers"])
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no markers", "no report", "report without inputs"])
 def test_damaged_input_fails(tmp_path, damage):
     write_run(tmp_path / "run", [f"| {GM_ABOUT} | at least 30 | 35.48 | mS | sf_hot | 35.48 | 40.01 | met |"],
               ["gm,tt,38.0562,mS,schematic"])
@@ -114,6 +128,10 @@ def test_damaged_input_fails(tmp_path, damage):
         (tmp_path / "run" / "spec" / "values.csv").unlink()
     elif damage == "garbled":
         (tmp_path / "run" / "spec" / "table.md").write_text("| Row | Limit |\n|---|---|\n| one | two | three |\n")
+    elif damage == "no report":
+        (tmp_path / "run" / "report.json").unlink()
+    elif damage == "report without inputs":
+        (tmp_path / "run" / "report.json").write_text("{}")
     else:
         readme.write_text("# IP\n")
     assert run(tmp_path / "run", readme).returncode != 0
