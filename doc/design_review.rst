@@ -84,9 +84,9 @@ was added all the same.
        cores. The sign-off therefore simulates our own extraction with the
        fingers merged (all of Magic's capacitance kept), through the core's
        ``extracted`` key: 36 and 35 s per run.
-     - the timing record in ``doc/layout.rst``; the whole CI (``.ci/run`` on
-       commit 092d784, both configurations) took 526 s on this 8-core
-       machine
+     - the timing record in ``doc/layout.rst``; the whole CI (``.ci/run``,
+       both configurations) took 526 s on commit 092d784 and 485 s on
+       bb7b964 on this 8-core machine
    * - 7
      - Adding the spectra of the two runs with the Rx tone inverted doubles
        IM2, so a true +10 dBm IIP2 is recorded as +4 dBm.

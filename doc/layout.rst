@@ -135,8 +135,9 @@ on this machine:
 With one transistor per finger, the 16 ``function`` runs and 48 ``iip2`` and
 ``iip2_diag`` runs of a sign-off alone come to about 27,000 s of simulation,
 56 minutes on 8 cores, so we sign off on the merged extraction. The whole
-CI with it (``.ci/run`` on commit 092d784, both configurations, the planted
-faults and the pytest suite) took 526 s on this 8-core machine.
+CI with it (``.ci/run``, both configurations, the planted faults and the
+pytest suite) took 526 s on commit 092d784 and 485 s on bb7b964 on this
+8-core machine.
 
 Schematic against extracted
 ---------------------------

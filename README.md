@@ -84,7 +84,7 @@ the run times and the schematic figures beside the extracted ones.
 | IIP2 with the switches held off V_DS = 0, over mismatch at tt, sf and fs (`iip2_diag_mismatch`) | at least 10 dBm |  | 23.384 dBm | tt sample 1 | extracted | met on the schematic |
 | transconductance at 729 MHz with the core extracted and the bias from its schematic (`core_gm`) | at least 30 mS | 37.64 mS | 33.688 mS | sf_hot | extracted | met |
 
-Run: signoff run of both configurations in .ci/run on commit 092d784, from a fresh clone with an empty HOME.
+Run: signoff run of both configurations in .ci/run on commit bb7b964, from a fresh clone with an empty HOME.
 <!-- end of results -->
 
 The table is written by `python3 doc/results.py build/signoff/lna
