@@ -69,6 +69,18 @@ $(LAYOUT_DIR)/lna_core_merged.spice: $(LAYOUT_DIR)/lna_core_extracted.spice layo
 layout-png: $(LAYOUT_DIR)/lna_core.gds
 	$(PYTHON_EXE) doc/layout_png.py $< doc/lna_core_layout.png
 
+# MODEL
+# The model bench builds its own testbench in its run folder, so runs share no object files.
+MODEL_BUILD ?= build/model
+MODEL_SOURCES := model/lna_model.sv model/lna_model_tb.sv
+.PHONY: model-testbench
+
+model-testbench: $(MODEL_BUILD)/lna_model_tb
+
+$(MODEL_BUILD)/lna_model_tb: $(MODEL_SOURCES)
+	verilator --binary --timing -j 1 -Wall -Wno-DECLFILENAME --MAKEFLAGS OBJCACHE= \
+		--Mdir $(MODEL_BUILD) --top-module lna_model_tb -o lna_model_tb $(MODEL_SOURCES)
+
 # BENCHES AT TT
 BENCHES := ac noise dc loops stability spread function iip2 iip2_diag iip3
 .PHONY: sim test pytest signoff
