@@ -18,7 +18,6 @@ IIP2_DBM = (-52.0, -46.0)
 WINDOW_HZ = 3e6
 WINDOW_SAMPLES = 32768
 STEP_S = 1 / (WINDOW_HZ * WINDOW_SAMPLES)
-NOISE_BAND_HZ = (690e6, 768e6)
 
 PARAMETER_NAMES = ("g1_s", "pole_hz", "g2_a_per_v2", "g3_a_per_v3", "noise_v_per_rthz")
 
@@ -161,24 +160,30 @@ def model_iip3_dbm(source, output, gm):
     return iip3_dbm(dbm(tx), dbm(blocker), dbm(product / gm))
 
 
-def output_noise_density(output, band=NOISE_BAND_HZ):
-    """One-sided density of the output current in A/sqrt(Hz), averaged over windows and band bins."""
+def input_noise_density(output, g1, pole, band=FIT_HZ):
+    """Input-referred density in V/sqrt(Hz): output power in each bin of the band over the model's
+    own |g1 H(f)|^2, averaged over bins and windows. The whole band gives enough bins for the
+    average to settle within a few percent."""
     windows = len(output) // WINDOW_SAMPLES
     if windows < 4:
         raise MeasureError(f"{windows} windows of noise, at least 4 needed")
+    if not (g1 > 0 and pole > 0):
+        raise MeasureError("the model's gain and pole must be positive")
     low, high = bin_of(band[0]), bin_of(band[1])
+    frequencies = numpy.arange(low, high + 1) * WINDOW_HZ
+    gain_squared = g1**2 / (1 + (frequencies / pole) ** 2)
     power = 0.0
     for n in range(windows):
         spectrum = numpy.fft.rfft(output[n * WINDOW_SAMPLES:(n + 1) * WINDOW_SAMPLES])
-        power += numpy.mean(numpy.abs(spectrum[low:high + 1]) ** 2)
+        power += numpy.mean(numpy.abs(spectrum[low:high + 1]) ** 2 / gain_squared)
     return math.sqrt(2 * STEP_S * power / windows / WINDOW_SAMPLES)
 
 
-def model_nf_db(output, gm):
-    density = output_noise_density(output)
+def model_nf_db(output, g1, pole):
+    density = input_noise_density(output, g1, pole)
     if density == 0:
         raise MeasureError("the model made no noise")
-    return noise_figure_db(density / gm)
+    return noise_figure_db(density)
 
 
 def gm_error_db(gm_model, gm_transistor):

@@ -125,7 +125,7 @@ def tone_arguments(index, frequency, level):
     return [f"+tone{index}_hz={frequency:.9g}", f"+tone{index}_dbm={level:.6g}"]
 
 
-def model_figures(binary, directory, parameters, seed):
+def model_figures(binary, directory, parameters, fitted, seed):
     window = f"+samples={model.WINDOW_SAMPLES}"
     source, output = run_model(binary, directory, parameters, "model_run_tone", seed, window,
                                *tone_arguments(1, model.TONE_HZ, model.TONE_DBM))
@@ -146,7 +146,7 @@ def model_figures(binary, directory, parameters, seed):
                          f"+samples={NOISE_SAMPLES}", "+noise=1")
     return {
         "gm_ms": 1e3 * gm,
-        "nf_db": model.model_nf_db(noise, gm),
+        "nf_db": model.model_nf_db(noise, fitted["g1_s"], fitted["pole_hz"]),
         "iip2_dbm": model.model_iip2_dbm(tones),
         "iip3_dbm": iip3,
     }
@@ -165,7 +165,7 @@ def figures():
     parameters.write_text(model.parameter_text(corner, fitted))
 
     binary = build_model(directory)
-    result = model_figures(binary, directory, parameters, seed)
+    result = model_figures(binary, directory, parameters, fitted, seed)
     result["gm_error_db"] = model.gm_error_db(result["gm_ms"], transistor["transistor_gm_ms"])
     result.update(transistor)
     result["g1_ms"] = 1e3 * fitted["g1_s"]

@@ -186,21 +186,33 @@ def test_model_iip3_known_answer():
     assert model.model_iip3_dbm(vs, polynomial(vs), G1) == pytest.approx(expected, abs=0.01)
 
 
-def test_output_noise_density_of_white_noise():
-    generator = numpy.random.default_rng(5)
-    density = 2e-11
-    sigma = density * math.sqrt(0.5 / model.STEP_S)
-    output = sigma * generator.standard_normal(16 * model.WINDOW_SAMPLES)
-    assert model.output_noise_density(output) == pytest.approx(density, rel=0.05)
+def filtered_noise(density, count, seed):
+    """White input noise of the given density through the model's gain and pole, by the model's own filter."""
+    generator = numpy.random.default_rng(seed)
+    noise = density * math.sqrt(0.5 / model.STEP_S) * generator.standard_normal(count)
+    k = 1 / (math.pi * POLE * model.STEP_S)
+    output = numpy.empty(count)
+    last_in = last_out = 0.0
+    for n, value in enumerate(noise):
+        last_out = (value + last_in) / (1 + k) + (k - 1) / (k + 1) * last_out
+        last_in = value
+        output[n] = G1 * last_out
+    return output
+
+
+def test_input_noise_density_of_filtered_white_noise():
+    output = filtered_noise(7.5e-10, 8 * model.WINDOW_SAMPLES, 5)
+    assert model.input_noise_density(output, G1, POLE) == pytest.approx(7.5e-10, rel=0.03)
     with pytest.raises(MeasureError, match="windows"):
-        model.output_noise_density(output[: 3 * model.WINDOW_SAMPLES])
+        model.input_noise_density(output[: 3 * model.WINDOW_SAMPLES], G1, POLE)
+    with pytest.raises(MeasureError, match="positive"):
+        model.input_noise_density(output, G1, -POLE)
 
 
 def test_model_nf_known_answer():
-    generator = numpy.random.default_rng(6)
     source_density = math.sqrt(4 * 1.380649e-23 * 290 * 50)
-    output = G1 * source_density * math.sqrt(0.5 / model.STEP_S) * generator.standard_normal(16 * model.WINDOW_SAMPLES)
-    assert model.model_nf_db(output, G1) == pytest.approx(3.01, abs=0.2)
+    output = filtered_noise(source_density, 8 * model.WINDOW_SAMPLES, 6)
+    assert model.model_nf_db(output, G1, POLE) == pytest.approx(3.01, abs=0.1)
 
 
 @pytest.mark.parametrize("model_gm, transistor_gm", [(0.0370, 0.0350), (0.0350, 0.0370)])

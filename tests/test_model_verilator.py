@@ -50,8 +50,8 @@ def test_noise_of_the_model_known_answer(testbench, tmp_path):
     result, out = run(testbench, tmp_path, good_text(g2_a_per_v2=0.0, g3_a_per_v3=0.0), f"+samples={8 * 32768}", "+noise=1")
     assert result.returncode == 0, result.stdout + result.stderr
     _, output = model.read_model_output(out)
-    gain = PARAMETERS["g1_s"] / math.sqrt(1 + (729e6 / PARAMETERS["pole_hz"]) ** 2)
-    assert model.output_noise_density(output) == pytest.approx(gain * PARAMETERS["noise_v_per_rthz"], rel=0.1)
+    density = model.input_noise_density(output, PARAMETERS["g1_s"], PARAMETERS["pole_hz"])
+    assert density == pytest.approx(PARAMETERS["noise_v_per_rthz"], rel=0.05)
 
 
 def test_seed_sets_the_noise(testbench, tmp_path):
