@@ -30,5 +30,10 @@ wrdata ac_gm.txt v(src) i(vlp) i(vln)
 
 ac lin 73 600e6 960e6
 wrdata ac_s11.txt v(rfin) i(vprb)
+wrdata ac_gm_band.txt v(src) i(vlp) i(vln)
+
+* Datasheet curves only, no figure is read from this sweep
+ac dec 50 100e6 3e9
+wrdata ac_wide.txt v(src) v(rfin) i(vprb) i(vlp) i(vln)
 .endc
 .end
