@@ -125,3 +125,16 @@ extraction-compare: views
 stability-check: views
 	$(RUN_DIAGNOSTICS) --benches stability stability_schematic --corners tt --strict \
 		--title "Rf loop margin of the drawn core and of the schematic core" --out $(DIAGNOSTICS_DIR)/stability_check.md
+
+# DATASHEET PLOTS
+# RUN may also name several signoff sim folders that hold every corner between them.
+RUN ?= build/signoff/lna
+VENV := build/venv
+.PHONY: datasheet-plots
+
+$(VENV)/bin/python3:
+	python3 -m venv --system-site-packages $(VENV)
+
+datasheet-plots: $(VENV)/bin/python3
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check matplotlib
+	$(VENV)/bin/python3 doc/plots.py $(RUN)
