@@ -102,7 +102,8 @@ SIGNOFF_CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_low_passives ff_hot_high_passives
 CROSSING_BENCHES := ac noise dc loops stability
 RUN_DIAGNOSTICS := python3 diagnostics/run.py --config $(DIAGNOSTICS)
-.PHONY: iip2-diag two-tone crossings extraction-compare stability-check
+PAD_CAPACITANCE := 0,0.025p,0.05p,0.075p,0.1p,0.125p,0.15p,0.2p,0.5p,1p,2p
+.PHONY: iip2-diag two-tone crossings extraction-compare stability-check pad-allowance
 
 iip2-diag: views
 	$(RUN_DIAGNOSTICS) --benches iip2_window iip2_diag_window --corners $(SIGNOFF_CORNERS) --by-corner --strict \
@@ -125,3 +126,8 @@ extraction-compare: views
 stability-check: views
 	$(RUN_DIAGNOSTICS) --benches stability stability_schematic --corners tt --strict \
 		--title "Rf loop margin of the drawn core and of the schematic core" --out $(DIAGNOSTICS_DIR)/stability_check.md
+
+pad-allowance: views
+	$(RUN_DIAGNOSTICS) --benches pad_allowance --corners $(SIGNOFF_CORNERS) ff_hot_high_passives --by-corner --strict \
+		--at c_pad=$(PAD_CAPACITANCE) --jobs 3 --limits "s11_max_db<=-8" "gm_ms>=30" "nf_max_db<=4" \
+		--title "Pad and ESD capacitance at rfin" --out $(DIAGNOSTICS_DIR)/pad_allowance.md
