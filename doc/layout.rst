@@ -205,6 +205,98 @@ capacitance of the two PMOS gate nodes, which the coupling capacitors pass to
 the input almost whole. At ``sf_hot`` S11 is 0.29 dB inside the limit, the
 smallest margin of any row.
 
+Pad and ESD allowance
+---------------------
+
+The chip's pad and ESD structure load ``rfin`` beside the IP. ``make
+pad-allowance`` runs ``benches/pad_allowance.sp``, the ``ac`` and ``noise``
+benches in one deck with a capacitor ``c_pad`` from ``rfin`` to vss after the
+input probe, on the drawn core at the six corners of ``signoff/lna.toml``.
+S11, gm and NF are those of the chip input with the pad. A second probe
+between the capacitor and ``rfin`` gives the IP's own input capacitance,
+Im(Y_in)/omega at 960 MHz, and the deck also prints the DC level of ``rfin``.
+
+On commit 542106d, worst over the six corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - c_pad
+     - S11, worst, dB
+     - gm, least, mS
+     - NF, worst, dB
+   * - 0
+     - -8.29 (``sf_hot``)
+     - 34.02 (``sf_hot``)
+     - 3.22 (``ff_hot_high_passives``)
+   * - 50 fF
+     - -8.16 (``sf_hot``)
+     - 33.97 (``sf_hot``)
+     - 3.24 (``ff_hot_high_passives``)
+   * - 100 fF
+     - -8.03 (``sf_hot``)
+     - 33.92 (``sf_hot``)
+     - 3.27 (``ff_hot_high_passives``)
+   * - 125 fF
+     - -7.96 (``sf_hot``)
+     - 33.90 (``sf_hot``)
+     - 3.28 (``ff_hot_high_passives``)
+   * - 200 fF
+     - -7.78 (``sf_hot``)
+     - 33.82 (``sf_hot``)
+     - 3.32 (``ff_hot_high_passives``)
+   * - 0.5 pF
+     - -7.05 (``sf_hot``)
+     - 33.48 (``sf_hot``)
+     - 3.48 (``ff_hot_high_passives``)
+   * - 1 pF
+     - -5.99 (``sf_hot``)
+     - 32.82 (``sf_hot``)
+     - 3.78 (``ff_hot_high_passives``)
+   * - 2 pF
+     - -4.36 (``sf_hot``)
+     - 31.23 (``sf_hot``)
+     - 4.45 (``ff_hot_high_passives``)
+
+The sweep also ran at 25, 75 and 150 fF. Every limit holds at every corner
+up to 100 fF, and the first miss is S11 at 125 fF at ``sf_hot``. The pad and
+ESD structure may therefore add at most 0.1 pF. S11 sets the allowance alone,
+at about 2.6 dB per pF. gm stays above 30 mS up to 2 pF, and NF passes 4 dB
+between 1 and 2 pF.
+
+The IP alone, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input capacitance at 960 MHz, pF
+     - DC level of ``rfin``, V
+   * - tt
+     - 1.36
+     - 0.874
+   * - ss_cold
+     - 1.47
+     - 0.883
+   * - ff_hot
+     - 1.33
+     - 0.880
+   * - sf_hot
+     - 1.54
+     - 0.819
+   * - fs_cold
+     - 1.22
+     - 0.932
+   * - ff_hot_high_passives
+     - 1.50
+     - 0.840
+
+At c_pad = 0 the deck gives the ``ac`` and ``noise`` figures of the README's
+results table to the last printed digit, and the capacitance behind the
+first probe exceeds the IP's own by c_pad at every point. The capacitor stands for
+the pad alone, lossless and linear. The resistance and junction
+nonlinearity of a real ESD structure are not in this run.
+
 Magic traps
 -----------
 
