@@ -226,37 +226,37 @@ On commit 542106d, worst over the six corners:
      - gm, least, mS
      - NF, worst, dB
    * - 0
-     - -8.29 (``sf_hot``)
+     - -8.285 (``sf_hot``)
      - 34.02 (``sf_hot``)
-     - 3.22 (``ff_hot_high_passives``)
+     - 3.218 (``ff_hot_high_passives``)
    * - 50 fF
-     - -8.16 (``sf_hot``)
+     - -8.155 (``sf_hot``)
      - 33.97 (``sf_hot``)
-     - 3.24 (``ff_hot_high_passives``)
+     - 3.242 (``ff_hot_high_passives``)
    * - 100 fF
-     - -8.03 (``sf_hot``)
+     - -8.027 (``sf_hot``)
      - 33.92 (``sf_hot``)
-     - 3.27 (``ff_hot_high_passives``)
+     - 3.266 (``ff_hot_high_passives``)
    * - 125 fF
-     - -7.96 (``sf_hot``)
+     - -7.964 (``sf_hot``)
      - 33.90 (``sf_hot``)
-     - 3.28 (``ff_hot_high_passives``)
+     - 3.278 (``ff_hot_high_passives``)
    * - 200 fF
-     - -7.78 (``sf_hot``)
+     - -7.775 (``sf_hot``)
      - 33.82 (``sf_hot``)
-     - 3.32 (``ff_hot_high_passives``)
+     - 3.316 (``ff_hot_high_passives``)
    * - 0.5 pF
-     - -7.05 (``sf_hot``)
+     - -7.054 (``sf_hot``)
      - 33.48 (``sf_hot``)
-     - 3.48 (``ff_hot_high_passives``)
+     - 3.477 (``ff_hot_high_passives``)
    * - 1 pF
-     - -5.99 (``sf_hot``)
+     - -5.991 (``sf_hot``)
      - 32.82 (``sf_hot``)
-     - 3.78 (``ff_hot_high_passives``)
+     - 3.775 (``ff_hot_high_passives``)
    * - 2 pF
-     - -4.36 (``sf_hot``)
+     - -4.362 (``sf_hot``)
      - 31.23 (``sf_hot``)
-     - 4.45 (``ff_hot_high_passives``)
+     - 4.453 (``ff_hot_high_passives``)
 
 The sweep also ran at 25, 75 and 150 fF. Every limit holds at every corner
 up to 100 fF, and the first miss is S11 at 125 fF at ``sf_hot``. The pad and
@@ -273,22 +273,22 @@ The IP alone, from the same run:
      - Input capacitance at 960 MHz, pF
      - DC level of ``rfin``, V
    * - tt
-     - 1.36
+     - 1.363
      - 0.874
    * - ss_cold
-     - 1.47
+     - 1.465
      - 0.883
    * - ff_hot
-     - 1.33
+     - 1.327
      - 0.880
    * - sf_hot
-     - 1.54
+     - 1.536
      - 0.819
    * - fs_cold
-     - 1.22
+     - 1.218
      - 0.932
    * - ff_hot_high_passives
-     - 1.50
+     - 1.501
      - 0.840
 
 At c_pad = 0 the deck gives the ``ac`` and ``noise`` figures of the README's
