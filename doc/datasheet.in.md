@@ -1,0 +1,283 @@
+# satnic LNA datasheet
+
+`lna` is an inductorless low-noise transconductance amplifier for the 600 to
+960 MHz cellular receive bands on SKY130. It takes the antenna signal from a
+50 ohm source and drives a differential current into a passive mixer and its
+TIA. A CMOS inverter with a feedback resistor Rf matches the input. A
+push-pull gmA stage senses the inverter's output and a cascoded push-pull gmB
+stage senses the input, so the inverter's channel noise reaches both outputs
+in phase and cancels in the differential current. Each stage drives its
+output through a 20 pF coupling capacitor and an on-chip switch. A
+constant-gm bias with its own start-up sets every current, and there is one
+gain setting.
+
+The core (inverter, gmA, gmB, the coupling capacitors and the switch pair) is
+drawn, 250 by 175 um, and is simulated from its extraction. The bias
+(`lna_bias`) and the supply decoupling (`lna_decap`) are not drawn yet and
+are simulated from their schematics.
+
+Each figure in the text names its source:
+
+| Source | Run | Netlist |
+|---|---|---|
+| sign-off | `signoff run signoff/lna.toml` in CI on commit bb7b964, as in the README's results table | core extracted, bias and decoupling from schematics |
+| pad sweep | `make pad-allowance` on commit 542106d | as sign-off |
+| two-tone | `make two-tone`, recorded in `doc/linearity.rst` at commit c466bbd | as sign-off |
+| design notes | `.ac` at tt in `doc/design.rst`, commit 58e2423 | schematic |
+
+## Ports
+
+| Pin | Position in `lna` | Direction | Function |
+|---|---|---|---|
+| `rfin` | 1 | input | RF input from a 50 ohm source, biased inside |
+| `outp` | 2 | output | signal current of gmA through its switch, into the TIA |
+| `outn` | 3 | output | signal current of gmB through its switch, into the TIA |
+| `lop` | 4 | input | gate of the switch to `outp` |
+| `lon` | 5 | input | gate of the switch to `outn` |
+| `vdd` | 6 | supply | 1.62 to 1.98 V |
+| `vss` | 7 | ground | |
+
+    .subckt lna rfin outp outn lop lon vdd vss
+
+The output signal i_d is half the difference of the currents that flow out
+of `outp` and `outn` into their loads, and gm is i_d per volt of the
+source's open-circuit voltage. On the drawn core `rfin` is on met3 at the
+left edge, and `outp`, `outn`, `lop`, `lon` and `vss` are on met2 at the
+bottom edge, mirror-symmetric about the centre line.
+
+## DC interface
+
+`rfin` sits at the inverter's own operating point, 0.874 V at tt and 0.82 to
+0.93 V over the corners (pad sweep). It must be driven through a DC block,
+because a DC path at the input would move the bias of every stage. The
+benches use 100 pF.
+
+The outputs are AC-coupled inside the IP, so no DC flows into the mixer
+switches or the TIA whatever the mismatch. Each stage output is held at
+vdd/2 by its own loop in `lna_bias`, within 5.8 mV at every corner and
+24.0 mV over ten mismatch samples at tt (sign-off). The DC level of `outp`
+and `outn` is set by the TIA alone.
+
+Every bench holds the TIA virtual ground at 0.6 V, loads each output with a
+kit resistor of about 25 ohm to it, and holds `lop` and `lon` at vdd. The
+800 um switches are sized for 4.1 ohm at ss_cold, where body effect leaves
+them about 0.14 V of overdrive. A higher TIA common mode or a lower LO high
+level raises their resistance and their distortion.
+
+The outputs are not balanced in signal, because gmB/gmA is set for noise
+cancellation rather than equal currents. `outp` carries about a quarter less
+signal current than `outn` at tt (design notes), and the TIA must take the
+resulting common-mode current.
+
+## Supply, temperature and start-up
+
+The IP runs from 1.62 to 1.98 V at -30 to 110 C. The benches feed vdd
+through 1 ohm, and `lna_decap` decouples it inside the IP. There is no
+enable input, so the IP draws its current whenever vdd is up.
+
+- Start-up, from vdd at 90 % of a 10 us ramp until the supply current and
+  both stage outputs have settled, takes at most 7.33 us (ss_cold), and at
+  most 7.38 us over ten mismatch samples at tt (sign-off). A start with vdd
+  already up and every bias node off takes the same 7.33 us.
+- gm moves by at most 1.67 dB over supply and temperature within one process
+  corner (ff_hot_high_passives, sign-off).
+
+## Power
+
+The IP draws 14.66 mW at tt, 1.8 V and 27 C, bias included (sign-off, from a
+transient of the whole IP). Over ten mismatch samples at tt the design notes
+give 13.4 to 15.2 mW on the schematic (commit bd2ca15). The specification's
+limit is 16 mW at tt.
+
+## Sign-off results
+
+The tables and curves below are generated from the sign-off run named here.
+Figures in the text come from the CI run of commit bb7b964.
+
+<!-- generated: run -->
+
+Every row at every corner, with its margin and the netlist it ran on:
+
+<!-- generated: rows -->
+
+<!-- generated: plots -->
+
+The `iip2` and `iip2_mismatch` rows are open for the reason given under
+Linearity, and the `model` row is open because the real-number model is not
+built yet.
+
+## Input capacitance and the pad allowance
+
+The inverter and Rf set the real part of the input near 50 ohm. The IP's own
+capacitance lies in parallel, mostly the gmB gates and the parasitic
+capacitance of the PMOS gate nodes, which the coupling capacitors pass to the
+input. At 960 MHz (pad sweep):
+
+| Corner | Input capacitance, pF | `rfin` DC, V |
+|---|---|---|
+| tt | 1.363 | 0.874 |
+| ss_cold | 1.465 | 0.883 |
+| ff_hot | 1.327 | 0.880 |
+| sf_hot | 1.536 | 0.819 |
+| fs_cold | 1.218 | 0.932 |
+| ff_hot_high_passives | 1.501 | 0.840 |
+
+The chip's pad and ESD structure add their capacitance in parallel. The pad
+sweep places a capacitor `c_pad` from `rfin` to vss beside the IP and reads
+the chip input. Worst over the six corners (S11 and gm at sf_hot, NF at
+ff_hot_high_passives, for every value):
+
+| c_pad | S11, dB | gm, mS | NF, dB |
+|---|---|---|---|
+| 0 | -8.285 | 34.02 | 3.218 |
+| 50 fF | -8.155 | 33.97 | 3.242 |
+| 100 fF | -8.027 | 33.92 | 3.266 |
+| 125 fF | -7.964 | 33.90 | 3.278 |
+| 200 fF | -7.775 | 33.82 | 3.316 |
+| 0.5 pF | -7.054 | 33.48 | 3.477 |
+| 1 pF | -5.991 | 32.82 | 3.775 |
+| 2 pF | -4.362 | 31.23 | 4.453 |
+
+**The pad and ESD structure may add at most 0.1 pF at `rfin`.** S11 at
+sf_hot sets this alone, at about 2.6 dB per pF. gm stays above 30 mS up to
+2 pF, and NF passes 4 dB between 1 and 2 pF. The sweep models the pad as a
+lossless linear capacitor, so the resistance and junction nonlinearity of
+the real ESD structure must be checked on the chip. A chip that adds more
+than 0.1 pF will miss the specification's S11 at sf_hot unless the IP's own
+capacitance comes down.
+
+With `rfin` open the Rf loop keeps at least 62.2 degrees of phase margin, and
+the real part of the input impedance stays positive from 10 MHz to 20 GHz
+(at least 0.33 ohm, sign-off). The IP is therefore stable with any passive
+source.
+
+## Linearity
+
+### IIP2
+
+IIP2 is fitted to single 729 MHz tones at -52 and -46 dBm, and the fit is
+accepted only where the second harmonic rises 12 +/- 1 dB per 6 dB up to a
+third tone at -40 dBm. The held-on switches carry no DC, and the kit's
+nfet_01v8 model, whose 40/60 charge partition is not smooth at V_DS = 0,
+adds a second harmonic that grows with the tone amplitude rather than its
+square. On the drawn core the harmonic rises only 3.9 to 9.1 dB per 6 dB,
+and on the schematic no set of levels gave a square law at every corner, so
+the `iip2` and `iip2_mismatch` rows stay open (`doc/linearity.rst`).
+
+The `iip2_diag` rows stand in for them. They run the same tones through the
+drawn core with each switch held off V_DS = 0 by about 1.7 mA of DC from the
+bench, and every run passes the square-law check. They read +28.61 dBm at tt
+and +11.90 dBm at worst (ff_hot_high_passives), and +23.38 dBm at worst over
+six mismatch samples at each of tt, sf_hot and fs_cold (sign-off), against
+the +10 dBm limit.
+
+The fit is checked against the specification's two-tone case in the product
+as it is: Rx at 729 MHz (-60 dBm), Tx at 1428 MHz (-26 dBm) and a blocker at
+699 MHz (-30 dBm). IM2 at 729 MHz is referred to the input through the gm of
+the same run (two-tone).
+
+| Corner | IM2 at the input, dBm | IIP2, two tones, dBm | IIP2, `iip2_diag` fit, dBm |
+|---|---|---|---|
+| tt | -90.0 | +34.0 | +28.6 |
+| ss_cold, for information | -73.2 | +17.2 | +17.3 |
+
+At tt the two-tone figure lies 5.4 dB above the fit, and at ss_cold the two
+agree within 0.1 dB.
+
+### IIP3
+
+IIP3 from a two-tone transient at tt, with Tx at 699 MHz (-26 dBm) and the
+blocker at 714 MHz (-30 dBm), is -7.59 dBm against the specification's
+stretch goal of -10 dBm (sign-off). Compression has not been simulated.
+
+## Changes from the 1 V original
+
+The original is the thesis "Inductorless LNA and Harmonic-rejection Mixer
+for Wideband Direct-conversion Receiver" (A. Chu, Master's thesis, Lund
+University, 2015). Its LNA was simulated at 1 V in 28 nm CMOS, as a
+schematic with an ideal TIA (Section 2.1) at nominal process, with three
+output ports for carrier aggregation. This IP keeps its topology (Section
+4.1.1) and its push-pull stages with their gm2 null (Section 4.1.4).
+
+| Figure | Thesis, Table 6.3 (Section 6.2.1) | This IP, tt | This IP, worst corner |
+|---|---|---|---|
+| Supply | 1 V | 1.8 V | 1.62 to 1.98 V |
+| Supply current or power | 9.3 mA at 1 V | 14.66 mW | |
+| S11 | -13.3 dB at 1 GHz | -11.22 dB | -8.28 dB |
+| NF | 1.62 dB at 1 GHz | 2.52 dB | 3.22 dB |
+| IIP2, two tones | +16.2 dBm | +34.0 dBm | +17.2 dBm (ss_cold, the only other corner run) |
+| IIP3 | -4.3 dBm | -7.59 dBm | |
+| Gain control | 0, -6 and -12 dB | none | |
+
+This IP's figures come from the sign-off and the two-tone run. The thesis
+gives 55 mS of LNA transconductance (Section 6.2) and 17 mS after its mixer,
+by definitions that differ from our gm, so we do not compare gm.
+
+### Cascodes and headroom at 1.62 V
+
+The thesis cascodes only gmB, to raise its output resistance (Section
+5.2.1), and uses the cascodes as gain-step switches (Section 5.2.2). Here
+gmA is one unit of gmB's cascoded stack (NMOS, NMOS cascode, PMOS cascode
+and PMOS), so both stages run at the same V_DS and their ratio is the unit
+count. A plain gmA beside a cascoded gmB had given ratios of 8.5 to 9
+(`doc/design_review.rst`, R4-3).
+
+Four devices must fit in 1.62 V at -30 C. With each stage output held at
+vdd/2, each half of the stack has about 0.81 V. The smallest V_DS - V_DSAT
+of any stack device is 123.2 mV at ss_cold and 99.1 mV at ff, 110 C and
+1.62 V, against our own limit of 50 mV (sign-off).
+
+The cascode gates `vcasn` and `vcasp` come from replicas at the stack's own
+current density, so they track its V_GS, V_DSAT and body effect. A cascode
+gate that followed the reference current had put the gmB NMOS cascode in
+triode at ff_hot (`doc/design_review.rst`, R3-5).
+
+### Lower fT
+
+The thesis puts the fT of its devices in the range of 100 GHz (Section 2.2)
+and uses 80 nm gain devices (Section 5.2.2). SKY130's shortest channel is
+0.15 um and its fT is far lower, so the same gm comes with far more gate
+capacitance. The input capacitance, 1.22 to 1.54 pF here, therefore sets S11
+and NF at 960 MHz and leaves the chip only 0.1 pF for its pad. The thesis
+already found the gmB gates limiting the match (Sections 4.1.2 and 4.1.5)
+and the cancellation weakening as the input capacitance shunts the source
+(Section 4.1.3).
+
+Short devices also lose output resistance to DIBL, which raised the input
+resistance at L = 0.15 um, so the NMOS unit and the inverter PMOS use
+L = 0.18 um (`doc/failures.rst`).
+
+### gm ratio and Rf
+
+gmB/gmA is 11 by unit count, one unit for gmA and eleven for gmB in one
+matched row. Rf is about 500 ohm (four res_high_po strips of five squares,
+475 ohm in a DC run), so that the cancelling condition 1 + Rf/Rs (Section
+4.1.3) comes to 10.5, near the unit ratio. The effective ratio of the two
+paths is 10.19 at 176.8 degrees, where 180 degrees is exact cancellation,
+and about 24 dB of the inverter's noise cancels. The inverter's gain |Av| is
+about 7.8 (design notes).
+
+The thesis sets Rf at 700 ohm (|Av| = 9.6, Section 6.2) and sizes gmB/gmA to
+Rf/Rs - 1 for balanced outputs, accepting less cancellation (Section 4.1.3).
+We keep the cancelling ratio and accept unbalanced outputs. A ratio below
+1 + Rf/Rs would trade noise for gm, because gmA's current is worth about
+|Av| times as much as gmB's while the inverter's noise and second-order
+distortion no longer cancel. The worst corner gives 34.02 mS against 30 mS
+(sign-off), so we did not need the trade.
+
+### Output coupling and DC loops
+
+The thesis self-biases each PMOS through a 20 kohm resistor from its drain
+(Section 4.1.4) and biases from an ideal current source (Section 6.2.4).
+Here each stage output reaches its switch through 20 pF of MIM, and an
+output loop per stage senses the output through 50 kohm and sets the
+stage's PMOS mirror to hold it at vdd/2. Replica bias legs, tried first, let
+179 to 518 uA of DC reach the TIA over five mismatch samples at tt
+(`doc/design_review.rst`, R3-1). The output loops keep at least 57.7 degrees
+of phase margin (loop b at ss_cold, sign-off).
+
+### Gain steps
+
+The thesis splits gmA and gmB into four switched sub-stages for 0, -6 and
+-12 dB (Sections 4.1.6 and 5.2.4). This IP has one gain setting, and gain
+steps come in a later revision.
