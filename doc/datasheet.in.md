@@ -194,10 +194,11 @@ stretch goal of -10 dBm (sign-off). Compression has not been simulated.
 
 The original is the thesis "Inductorless LNA and Harmonic-rejection Mixer
 for Wideband Direct-conversion Receiver" (A. Chu, Master's thesis, Lund
-University, 2015). Its LNA was simulated at 1 V in 28 nm CMOS, as a
-schematic with an ideal TIA (Section 2.1) at nominal process, with three
-output ports for carrier aggregation. This IP keeps its topology (Section
-4.1.1) and its push-pull stages with their gm2 null (Section 4.1.4).
+University, 2015). Its LNA was simulated at 1 V in 28 nm CMOS as a
+schematic with an ideal TIA and three output ports for carrier aggregation
+(Section 2.1), and its summary in Table 6.3 is at nominal conditions. This
+IP keeps its topology (Section 4.1.1) and its push-pull stages with their
+gm2 null (Section 4.1.4).
 
 | Figure | Thesis, Table 6.3 (Section 6.2.1) | This IP, tt | This IP, worst corner |
 |---|---|---|---|
@@ -219,8 +220,8 @@ The thesis cascodes only gmB, to raise its output resistance (Section
 5.2.1), and uses the cascodes as gain-step switches (Section 5.2.2). Here
 gmA is one unit of gmB's cascoded stack (NMOS, NMOS cascode, PMOS cascode
 and PMOS), so both stages run at the same V_DS and their ratio is the unit
-count. A plain gmA beside a cascoded gmB had given ratios of 8.5 to 9
-(`doc/design_review.rst`, R4-3).
+count. In the first cut a plain gmA beside a cascoded gmB kept the ratio
+near 8.5 to 9 on the schematic (`doc/design_review.rst`, R4-3).
 
 Four devices must fit in 1.62 V at -30 C. With each stage output held at
 vdd/2, each half of the stack has about 0.81 V. The smallest V_DS - V_DSAT
@@ -230,7 +231,8 @@ of any stack device is 123.2 mV at ss_cold and 99.1 mV at ff, 110 C and
 The cascode gates `vcasn` and `vcasp` come from replicas at the stack's own
 current density, so they track its V_GS, V_DSAT and body effect. A cascode
 gate that followed the reference current had put the gmB NMOS cascode in
-triode at ff_hot (`doc/design_review.rst`, R3-5).
+triode at ff_hot on the first cut's schematic (`doc/design_review.rst`,
+R3-5).
 
 ### Lower fT
 
@@ -272,8 +274,8 @@ The thesis self-biases each PMOS through a 20 kohm resistor from its drain
 Here each stage output reaches its switch through 20 pF of MIM, and an
 output loop per stage senses the output through 50 kohm and sets the
 stage's PMOS mirror to hold it at vdd/2. Replica bias legs, tried first, let
-179 to 518 uA of DC reach the TIA over five mismatch samples at tt
-(`doc/design_review.rst`, R3-1). The output loops keep at least 57.7 degrees
+179 to 518 uA of DC reach the TIA over five mismatch samples at tt on the
+first cut's schematic (`doc/design_review.rst`, R3-1). The output loops keep at least 57.7 degrees
 of phase margin (loop b at ss_cold, sign-off).
 
 ### Gain steps
