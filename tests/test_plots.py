@@ -208,7 +208,6 @@ def test_script_refuses_a_garbled_file(tmp_path):
 
 
 def test_script_writes_small_plots(tmp_path):
-    pytest.importorskip("matplotlib")
     write_run(tmp_path / "run", tmp_path / "lna.toml")
     result = run_script([tmp_path / "run"], tmp_path / "lna.toml", tmp_path)
     assert result.returncode == 0, result.stderr
