@@ -156,3 +156,12 @@ $(VENV)/bin/python3:
 datasheet-plots: $(VENV)/bin/python3
 	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check matplotlib
 	$(VENV)/bin/python3 doc/plots.py $(RUN)
+
+# DATASHEET
+# NAMED says which runs the tables come from, for example "the CI run of commit abc1234".
+DATASHEET_RUNS ?= build/signoff/lna build/signoff/lna_core
+.PHONY: datasheet
+
+datasheet:
+	test -n "$(NAMED)" || { echo "make datasheet needs NAMED=\"the run that made the figures\""; exit 1; }
+	python3 doc/datasheet.py $(DATASHEET_RUNS) --named "$(NAMED)" --datasheet doc/datasheet.md

@@ -252,8 +252,10 @@ revised plan. No requirement was eased.
        so the switch-model kink is in every IIP2 and model run at every
        corner.
      - serious
-     - As R3-2.
-     - ``iip2_diag``; ``make iip2-diag``
+     - As R3-2. The model bench fits g2 and g3 on the ``iip2_diag`` deck,
+       which holds each switch off V_DS = 0 and must pass the square-law
+       window at every corner, so the model carries the circuit's g2.
+     - ``iip2_diag``; ``make iip2-diag``; ``model``, ``model_gm``
    * - R4-3
      - With gmA's PMOS fixed at one unit and its current forced by its loop,
        nothing was left to tune gmA's gm2 null, and a plain gmA at vdd/2

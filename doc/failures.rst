@@ -296,3 +296,30 @@ extracted core no longer matched the schematic, and ``dc_level`` came out
 unmeasured, which counts as no catch. The patch now moves the sense resistor
 in the layout too, and its build extracts the core again. ``dc_level`` then
 reads 706 mV at tt against the 50 mV limit.
+
+Model bench fitted at one frequency
+-----------------------------------
+
+The first model bench asked ngspice for ``ac lin 2 600e6 960e6`` and got a
+single point at 600 MHz, so the one-pole fit refused the run. The deck now
+runs one ``.ac`` at each frequency into its own file, and the fit checks that
+each file holds exactly its one point.
+
+Model parameter file read by $sscanf
+------------------------------------
+
+Verilator's ``$sscanf`` with ``"%s = %f %s"`` returned -1, not 2, on a good
+``name = value`` line, and it read ``1.2.3`` as 1.2. The model would have run
+on a garbled value. It now splits each line at ``=`` and accepts a value
+only if every character fits a decimal number with an optional exponent,
+and the Verilator tests feed it seven kinds of wrong file.
+
+Model noise figure from too few bins
+------------------------------------
+
+The model's own NF first averaged the output noise over the bins from 690
+to 768 MHz of 32 windows and read 2.45 dB at tt against 2.34 dB from
+``.noise`` at 729 MHz. Those 864 bins leave about 0.08 dB of scatter per
+sigma. The average now covers every bin from 600 to 960 MHz, each divided by
+the model's own |g1 H(f)|^2, and reads 2.36 dB.
+

@@ -7,10 +7,10 @@ import pytest
 from conftest import ROOT
 
 sys.path.insert(0, str(ROOT / "doc"))
-import results  # noqa: E402
+import datasheet  # noqa: E402
 
 GM_ABOUT = "differential output current per volt of source open-circuit voltage at 729 MHz, core extracted"
-README = "# IP\n\n" + results.BEGIN + "\nold table\n" + results.END + "\n\nrest\n"
+README = "# IP\n\n" + datasheet.BEGIN + "\nold table\n" + datasheet.END + "\n\nrest\n"
 
 
 def write_run(folder, table_rows, values, inputs=None):
@@ -24,7 +24,7 @@ def write_run(folder, table_rows, values, inputs=None):
 
 
 def run(folder, readme):
-    command = [sys.executable, str(ROOT / "doc" / "results.py"), str(folder), "--readme", str(readme),
+    command = [sys.executable, str(ROOT / "doc" / "datasheet.py"), str(folder), "--readme", str(readme),
                "--configuration", "signoff/lna.toml", "--named", "a test run"]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
@@ -100,7 +100,7 @@ def test_two_runs_share_one_table(tmp_path):
               ["core_gm,tt,37.28,mS,layout"])
     readme = tmp_path / "README.md"
     readme.write_text(README)
-    command = [sys.executable, str(ROOT / "doc" / "results.py"), str(tmp_path / "lna"), str(tmp_path / "lna_core"),
+    command = [sys.executable, str(ROOT / "doc" / "datasheet.py"), str(tmp_path / "lna"), str(tmp_path / "lna_core"),
                "--readme", str(readme), "--named", "a test run"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
@@ -135,3 +135,112 @@ def test_damaged_input_fails(tmp_path, damage):
     else:
         readme.write_text("# IP\n")
     assert run(tmp_path / "run", readme).returncode != 0
+
+
+# DATASHEET
+MIN_ROW = {"name": "gm", "min": 30, "unit": "mS"}
+MAX_ROW = {"name": "s11", "max": -8, "unit": "dB"}
+
+
+@pytest.mark.parametrize("values", [[34.02, 37.2], [37.2, 34.02]])
+def test_worst_and_margin_in_both_orders(values):
+    assert datasheet.worst(values, MIN_ROW) == 34.02
+    assert datasheet.margin(34.02, MIN_ROW) == pytest.approx(4.02)
+    high = [-v / 4 for v in values]
+    assert datasheet.worst(high, MAX_ROW) == pytest.approx(-8.505)
+    assert datasheet.margin(-8.505, MAX_ROW) == pytest.approx(0.505)
+    assert datasheet.margin(-7.5, MAX_ROW) == pytest.approx(-0.5)
+
+
+def lna_run(folder, values, model_figures=None):
+    """A run of signoff/lna.toml: every row in the table, the given values, and the model's printout."""
+    corners, rows = datasheet.spec_rows("signoff/lna.toml")
+    table = [f"| {row['about']} | limit | 1 | {row.get('unit', '')} | tt | 1 | 1 | met |" for row in rows]
+    write_run(folder, table, values, {"build/layout/lna_core_merged.spice": "0"})
+    report = json.loads((folder / "report.json").read_text())
+    (folder / "report.json").write_text(json.dumps(dict(report, verdict="OPEN")))
+    printed = model_figures or {name: 1.0 for name, _ in datasheet.MODEL_FIGURES}
+    for corner in corners:
+        log = folder / "spec" / "model" / corner / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text("".join(f"{name} = {value}\n" for name, value in printed.items()))
+    return corners
+
+
+def test_rows_table_known_answer(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    lna_run(tmp_path / "lna", ["gm,tt,37.23,mS,schematic", "gm,sf_hot,34.02,mS,schematic",
+                               "gm_mismatch,tt sample 1,35.9,mS,schematic", "gm_mismatch,tt sample 2,35.14,mS,schematic",
+                               "model_gm,tt,36.85,mS,schematic", "headroom_low_supply,ff_hot vdd=1.62,99.07,mV,schematic"])
+    lines = datasheet.rows_table(tmp_path / "lna", "signoff/lna.toml")
+    gm = next(line for line in lines if line.startswith("| `gm` |"))
+    cells = [cell.strip() for cell in gm.strip("|").split("|")]
+    assert cells[1] == "at least 30 mS"
+    assert cells[2] == "37.23" and cells[5] == "34.02"
+    assert cells[-4:] == ["34.02", "4.02", "extracted", "met"]
+    mismatch = next(line for line in lines if line.startswith("| `gm_mismatch` |"))
+    assert "| 35.14 (2 samples) |" in mismatch
+    model_gm = next(line for line in lines if line.startswith("| `model_gm` |"))
+    assert "| model | met |" in model_gm
+    assert any(line.startswith("| `iip3` (stretch) |") for line in lines)
+    low_supply = next(line for line in lines if line.startswith("| `headroom_low_supply` |"))
+    assert "| 99.07 (vdd=1.62) |" in low_supply
+
+
+def test_rows_table_refuses_an_unknown_corner(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    lna_run(tmp_path / "lna", ["gm,tt,37.23,mS,schematic", "gm,nowhere,34.02,mS,schematic"])
+    with pytest.raises(datasheet.ResultsError, match="nowhere"):
+        datasheet.rows_table(tmp_path / "lna", "signoff/lna.toml")
+
+
+def test_model_table_reads_every_corner(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    figures = {name: float(n) for n, (name, _) in enumerate(datasheet.MODEL_FIGURES)}
+    corners = lna_run(tmp_path / "lna", [], figures)
+    lines = datasheet.model_table(tmp_path / "lna", corners)
+    assert lines[0] == "| Figure | " + " | ".join(corners) + " |"
+    assert lines[2] == "| g1, mS | " + " | ".join(["0"] * len(corners)) + " |"
+    assert lines[-1].startswith("| model IIP3, dBm | 10 |")
+
+
+def test_model_table_refuses_a_missing_figure_or_corner(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    corners = lna_run(tmp_path / "short", [], {"gm_ms": 36.8})
+    with pytest.raises(datasheet.ResultsError, match="no g1_ms"):
+        datasheet.model_table(tmp_path / "short", corners)
+    lna_run(tmp_path / "whole", [])
+    with pytest.raises(datasheet.ResultsError, match="missing"):
+        datasheet.model_table(tmp_path / "whole", corners + ["slow_hot"])
+
+
+def template(folder, markers=("run", "rows", "model", "plots")):
+    for name, _ in datasheet.PLOTS:
+        (folder / name).write_bytes(b"\x89PNG")
+    text = "# Datasheet\n\n" + "\n\n".join(datasheet.MARKER.format(marker) for marker in markers) + "\n"
+    path = folder / "datasheet.in.md"
+    path.write_text(text)
+    return path
+
+
+def test_datasheet_replaces_every_marker(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    lna_run(tmp_path / "lna", ["gm,tt,37.23,mS,schematic"])
+    text = datasheet.datasheet_text(template(tmp_path), [tmp_path / "lna"], "a test run")
+    assert text.startswith("<!-- generated by doc/datasheet.py")
+    assert "<!-- generated: " not in text
+    assert "from a test run." in text and "SIGNOFF OPEN" in text
+    assert "![layout of the core](lna_core_layout.png)" in text
+
+
+@pytest.mark.parametrize("damage", ["marker", "plot", "verdict"])
+def test_datasheet_refuses_damage(tmp_path, monkeypatch, damage):
+    monkeypatch.chdir(ROOT)
+    lna_run(tmp_path / "lna", ["gm,tt,37.23,mS,schematic"])
+    path = template(tmp_path, ("run", "rows", "plots") if damage == "marker" else ("run", "rows", "model", "plots"))
+    if damage == "plot":
+        (tmp_path / "datasheet_nf.png").unlink()
+    if damage == "verdict":
+        (tmp_path / "lna" / "report.json").write_text(json.dumps({"inputs": {}}))
+    with pytest.raises(datasheet.ResultsError):
+        datasheet.datasheet_text(path, [tmp_path / "lna"], "a test run")

@@ -20,9 +20,10 @@ Each figure in the text names its source:
 
 | Source | Run | Netlist |
 |---|---|---|
-| sign-off | `signoff run signoff/lna.toml` in CI on commit bb7b964, as in the README's results table | core extracted, bias and decoupling from schematics |
+| sign-off | the sign-off runs named under Sign-off results, from which every table there is generated | core extracted, bias and decoupling from schematics |
 | pad sweep | `make pad-allowance` on commit 542106d | as sign-off |
 | two-tone | `make two-tone`, recorded in `doc/linearity.rst` at commit c466bbd | as sign-off |
+| blocker records | `make model-records`, recorded in `doc/blockers.rst` | model, with transistor points as sign-off |
 | design notes | `.ac` at tt in `doc/design.rst`, commit 58e2423 | schematic |
 
 ## Ports
@@ -91,8 +92,8 @@ limit is 16 mW at tt.
 
 ## Sign-off results
 
-The tables and curves below are generated from the sign-off run named here.
-Figures in the text come from the CI run of commit bb7b964.
+The tables and curves below are generated from the sign-off runs named
+here, and the sign-off figures in the text come from the same runs.
 
 <!-- generated: run -->
 
@@ -103,8 +104,11 @@ Every row at every corner, with its margin and the netlist it ran on:
 <!-- generated: plots -->
 
 The `iip2` and `iip2_mismatch` rows are open for the reason given under
-Linearity, and the `model` row is open because the real-number model is not
-built yet.
+Linearity. "From" says what the figures were simulated on: "extracted" is
+the drawn core's extraction with the bias and decoupling from their
+schematics, and "model" is the real-number model fitted at that corner.
+The status text is the sign-off's own, which says "on the schematic" for a
+cell simulated from the netlist that its `extracted` key names.
 
 ## Input capacitance and the pad allowance
 
@@ -189,6 +193,39 @@ agree within 0.1 dB.
 IIP3 from a two-tone transient at tt, with Tx at 699 MHz (-26 dBm) and the
 blocker at 714 MHz (-30 dBm), is -7.59 dBm against the specification's
 stretch goal of -10 dBm (sign-off). Compression has not been simulated.
+
+## Real-number model
+
+`model/lna_model.sv` stands in for the IP in chip simulations. It is a
+real-number SystemVerilog model, not for synthesis, that Verilator runs:
+
+    i_d = g1 H(f) v + g2 v^2 + g3 v^3,   v = v_s + v_n,   H = 1 / (1 + j f / f_p)
+
+| Port | Type | Function |
+|---|---|---|
+| `clk` | logic | one sample per rising edge, `STEP_S` apart |
+| `noise_en` | logic | adds the input-referred noise v_n when high |
+| `vs` | real | open-circuit voltage of the 50 ohm source, V |
+| `id` | real | differential output current (i(outp) - i(outn))/2, A |
+
+The parameters of each corner come from a file that the sign-off's `model`
+bench writes after fitting the transistors at that corner (g1 and f_p from
+`.ac` at 600 and 960 MHz, v_n from `.noise` at 729 MHz, g2 and g3 from single
+tones with the switches held off V_DS = 0). Give it with
+`+lna_model_parameters=FILE`, and seed the noise with `+lna_model_seed=N`.
+The model stops on a missing or malformed file. The bench then runs the
+model and the transistors with the same 729 MHz tone at -30 dBm, and the
+specification asks for their transconductance to agree within 0.5 dB.
+Parameters and the model's own figures at each corner (sign-off):
+
+<!-- generated: model -->
+
+The model holds from 600 to 960 MHz. It has no input or output impedance,
+so S11 and the mixer's loading come from this datasheet. Its output has no
+high-pass, so DC and low-frequency products of g2, which the IP's output
+capacitors block, reach `id`. Its nonlinearity is a cubic fitted below
+-40 dBm; how far that holds under a blocker is given under Linearity.
+`doc/model.rst` describes the fit and its checks.
 
 ## Changes from the 1 V original
 
