@@ -30,3 +30,23 @@ row is met.
 With gmA's coupling widened for IIP2 (attempt 5 of the IIP2 attempts) the
 worst is -8.29 dB at ``sf_hot`` (``make extraction-compare``), the smallest
 margin of any row.
+
+Over mismatch at sf_hot
+-----------------------
+
+The specification's ``s11_mismatch`` row runs its ten samples at tt, where
+the worst is -10.79 dB. At ``sf_hot`` the same ten samples
+(``signoff sim signoff/lna.toml ac --corner sf_hot`` on commit a016dd3)
+read -8.56 to -7.95 dB, and two of them miss the limit. The same run at
+``ff_hot_high_passives`` read -9.04 to -8.33 dB and at ``ss_cold`` -10.21 to
+-9.34 dB. We keep the case as the row ``s11_mismatch_sf_hot``, which stays
+open in ``signoff/pending``.
+
+The input at 960 MHz, from the sign-off run's ``ac`` files, is a parallel
+resistance and capacitance of 68.1 ohm and 1.36 pF at tt, and 87.5 ohm and
+1.54 pF at ``sf_hot``. A parallel resistance near 45 ohm with the same
+capacitance would give about -13 dB, so the miss comes from the real part,
+which the high resistor corner and the slow NMOS lift, more than from the
+capacitance. Lowering Rf, or giving the inverter more gm within the power
+limit, are the first things to try. No attempt has been made yet.
+

@@ -112,7 +112,9 @@ netlist that its `extracted` key names, as the drawn core is in
 1.8 V and 27 C, and "Worst" is the worst value over every corner or sample
 that the row runs. The `iip2` rows are open because the kit's switch model,
 not the circuit, sets the second harmonic in that bench; the `iip2_diag`
-rows stand in for them (`doc/linearity.rst`). Every open row and every part
+rows stand in for them (`doc/linearity.rst`). The `s11_mismatch_sf_hot`
+row is open because two of its ten mismatch samples miss -8 dB at sf_hot,
+the corner of the least margin (`doc/attempts/s11.rst`). Every open row and every part
 not built yet is listed in `signoff/pending` with its reason, and
 `doc/attempts/` records what was tried for each missed row.
 

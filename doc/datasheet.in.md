@@ -147,8 +147,14 @@ sf_hot sets this alone, at about 2.6 dB per pF. gm stays above 30 mS up to
 2 pF, and NF passes 4 dB between 1 and 2 pF. The sweep models the pad as a
 lossless linear capacitor, so the resistance and junction nonlinearity of
 the real ESD structure must be checked on the chip. A chip that adds more
-than 0.1 pF will miss the specification's S11 at sf_hot unless the IP's own
-capacitance comes down.
+than 0.1 pF will miss the specification's S11 at sf_hot unless the IP's
+input comes closer to 50 ohm.
+
+The allowance holds for nominal devices only. Over ten mismatch samples at
+sf_hot the IP alone reads -8.56 to -7.95 dB, and two samples miss -8 dB
+(row `s11_mismatch_sf_hot`, open). At 960 MHz the input there is 87.5 ohm in
+parallel with 1.54 pF, against 68.1 ohm and 1.36 pF at tt (sign-off `ac`
+files), so the real part, not the capacitance, costs most of the margin.
 
 With `rfin` open the Rf loop keeps at least 62.2 degrees of phase margin, and
 the real part of the input impedance stays positive from 10 MHz to 20 GHz
