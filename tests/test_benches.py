@@ -3,7 +3,7 @@ import pytest
 from conftest import ROOT, section
 
 LOADED = ["ac", "noise", "dc", "loops", "spread", "iip2", "iip2_diag", "iip2_two_tone", "iip3", "function",
-          "stability"]
+          "stability", "model_blocker"]
 
 # Core nets as the schematic copy of the stability diagnostic names them
 LOOP_NETS = {"rfin": "gate", "lop": "vdd", "lon": "vdd"}
@@ -87,3 +87,7 @@ def test_iip2_diagnostic_feeds_the_drawn_switches():
     feeds = [line.split() for line in section("benches/iip2_diag.sp", "SWITCH DC").splitlines()
              if line.startswith("XPfeed_")]
     assert sorted(fields[1] for fields in feeds) == ["xdut.xcore.xsw_swn", "xdut.xcore.xsw_swp"]
+
+
+def test_blocker_bench_holds_the_switches_as_the_iip2_diagnostic_does():
+    assert section("benches/model_blocker.sp", "SWITCH DC") == section("benches/iip2_diag.sp", "SWITCH DC")
