@@ -114,7 +114,7 @@ SIGNOFF_CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_low_passives ff_hot_high_passives
 CROSSING_BENCHES := ac noise dc loops stability
 RUN_DIAGNOSTICS := python3 diagnostics/run.py --config $(DIAGNOSTICS)
-.PHONY: iip2-diag two-tone crossings extraction-compare stability-check
+.PHONY: iip2-diag two-tone crossings extraction-compare stability-check model-records
 
 iip2-diag: views
 	$(RUN_DIAGNOSTICS) --benches iip2_window iip2_diag_window --corners $(SIGNOFF_CORNERS) --by-corner --strict \
@@ -137,3 +137,9 @@ extraction-compare: views
 stability-check: views
 	$(RUN_DIAGNOSTICS) --benches stability stability_schematic --corners tt --strict \
 		--title "Rf loop margin of the drawn core and of the schematic core" --out $(DIAGNOSTICS_DIR)/stability_check.md
+
+# The model bench runs at every corner first, since the worst corner for the records is its lowest IIP3.
+model-records: views
+	python3 diagnostics/model_records.py --corners $(SIGNOFF_CORNERS) ff_hot_high_passives \
+		--model-levels=-40:-15:1 --transistor-levels=-40,-30,-25,-20,-15 \
+		--work $(DIAGNOSTICS_DIR)/model_records --out $(DIAGNOSTICS_DIR)/model_records.md
