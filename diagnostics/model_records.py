@@ -17,6 +17,10 @@ DIAGNOSTICS_CONFIG = "diagnostics/lna_diag.toml"
 BENCH = "model_blocker"
 SHOWN = ["compression_db", "desense_db", "iip3_dbm", "iip2_dbm"]
 TRANSISTOR_SHOWN = ["im3_dbm", "im3_floor_dbm", "im2_dbm", "im2_floor_dbm", "run_s"]
+
+# A product less than this far above the bins beside it is marked, since the window's own drift sets it
+FLOOR_MARGIN_DB = 10.0
+PRODUCTS = {"iip3_dbm": ("im3_dbm", "im3_floor_dbm"), "iip2_dbm": ("im2_dbm", "im2_floor_dbm")}
 MODEL_BENCH_SHOWN = ["gm_ms", "iip3_dbm", "iip2_dbm", "nf_db", "g1_ms", "g2_ma_v2", "g3_ma_v3", "gm_error_db"]
 
 
@@ -152,6 +156,13 @@ def model_bench_table(figures, worst):
     return lines
 
 
+def near_floor(figures, name):
+    if name not in PRODUCTS:
+        return False
+    product, floor = (figures.get(key) for key in PRODUCTS[name])
+    return product is not None and floor is not None and product - floor < FLOOR_MARGIN_DB
+
+
 def comparison_table(model_results, transistor_results, corner):
     header = ["Blocker, dBm"]
     for name in SHOWN:
@@ -164,7 +175,8 @@ def comparison_table(model_results, transistor_results, corner):
         measured, reason = transistor_results.get((corner, level), ({}, ""))
         row = [f"{level:g}"]
         for name in SHOWN:
-            row += [cell(modelled.get(name)), cell(measured.get(name)) or (reason.split(":")[0] if reason else "")]
+            shown = cell(measured.get(name)) + (" (floor)" if near_floor(measured, name) else "")
+            row += [cell(modelled.get(name)), shown or (reason.split(":")[0] if reason else "")]
         row += [cell(measured.get(name)) for name in TRANSISTOR_SHOWN]
         lines.append("| " + " | ".join(row) + " |")
     return lines
@@ -176,6 +188,7 @@ def record(bench_figures, worst, models, transistors, elapsed, corners):
     lines += model_bench_table(bench_figures, worst)
     for corner in corners:
         lines += ["", f"## {corner}", ""] + comparison_table(models[corner], transistors, corner)
+    lines += ["", f"(floor): the product stands less than {FLOOR_MARGIN_DB:g} dB above the bins beside it."]
     failures = [f"- transistors at {corner}, {level:g} dBm: {reason}"
                 for (corner, level), (_, reason) in sorted(transistors.items()) if reason]
     if failures:

@@ -104,3 +104,12 @@ def test_levels_from_a_range():
         model_records.levels_from("-40:-15:2")
     with pytest.raises(Exception):
         model_records.level_list("-40,x")
+
+
+def test_products_near_their_floor_are_marked():
+    measured = {("tt", -20.0): ({"iip3_dbm": -6.92, "iip2_dbm": 29.0, "im3_dbm": -86.2, "im3_floor_dbm": -102.9,
+                                 "im2_dbm": -109.0, "im2_floor_dbm": -111.3}, "")}
+    [row] = model_records.comparison_table({}, measured, "tt")[2:]
+    assert "| -6.92 |" in row and "| 29.00 (floor) |" in row
+    assert not model_records.near_floor({"iip2_dbm": 29.0, "im2_dbm": -109.0}, "iip2_dbm")
+    assert not model_records.near_floor(measured["tt", -20.0][0], "desense_db")
