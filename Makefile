@@ -115,7 +115,7 @@ CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_low_passives ff_hot_high_
 CROSSING_BENCHES := ac noise dc loops stability
 RUN_DIAGNOSTICS := python3 diagnostics/run.py --config $(DIAGNOSTICS)
 PAD_CAPACITANCE := 0,0.025p,0.05p,0.075p,0.1p,0.125p,0.15p,0.2p,0.5p,1p,2p
-.PHONY: iip2-diag two-tone crossings extraction-compare stability-check pad-allowance
+.PHONY: iip2-diag two-tone crossings extraction-compare stability-check pad-allowance model-records
 
 iip2-diag: views
 	$(RUN_DIAGNOSTICS) --benches iip2_window iip2_diag_window --corners $(SIGNOFF_CORNERS) --by-corner --strict \
@@ -143,6 +143,12 @@ pad-allowance: views
 	$(RUN_DIAGNOSTICS) --benches pad_allowance --corners $(SIGNOFF_CORNERS) ff_hot_high_passives --by-corner --strict \
 		--at c_pad=$(PAD_CAPACITANCE) --jobs 3 --limits "s11_max_db<=-8" "gm_ms>=30" "nf_max_db<=4" \
 		--title "Pad and ESD capacitance at rfin" --out $(DIAGNOSTICS_DIR)/pad_allowance.md
+
+# The model bench runs at every corner first, since the worst corner for the records is its lowest IIP3.
+model-records: views
+	python3 diagnostics/model_records.py --corners $(SIGNOFF_CORNERS) ff_hot_high_passives \
+		--model-levels=-40:-15:1 --transistor-levels=-40,-30,-25,-20,-15 \
+		--work $(DIAGNOSTICS_DIR)/model_records --out $(DIAGNOSTICS_DIR)/model_records.md
 
 # DATASHEET PLOTS
 # RUN may also name several signoff sim folders that hold every corner between them.
