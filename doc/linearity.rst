@@ -153,3 +153,15 @@ widened, the same check read +26.7 dBm at tt (fit +28.0) and +11.6 dBm at
 units run with the least overdrive. We have not separated the two stages'
 shares at these levels. The first cut read +12.0 dBm at tt and +6.3 dBm at
 ``ss_cold`` in the same test.
+
+IIP3 window
+-----------
+
+The ``iip3`` bench analyses a window that starts 27 ns after its tones. The
+blocker bench of ``make model-records`` found that the bias takes about
+500 ns to settle under a strong blocker, and starting its own window at
+27 ns instead of 1 us moved its IIP3 by up to 0.35 dB at blockers of -25 to
+-30 dBm (``doc/blockers.rst``). The ``iip3`` row is a stretch row at
+-7.59 dBm against -10 dBm, so we left its deck as it is and read its figure
+as good to a few tenths of a dB.
+

@@ -112,8 +112,11 @@ Limits of the model
 -------------------
 
 - It holds from 600 to 960 MHz. The pole is fitted to the band edges only.
-- Its nonlinearity is a cubic fitted below -40 dBm. How far it follows the
-  transistors under a large blocker is recorded in ``doc/blockers.rst``.
+- Its nonlinearity is a cubic fitted below -40 dBm. Under a 699 MHz blocker
+  it follows compression, desensitisation and IIP3 of the drawn core up to
+  -30 dBm, but not the fall of IIP2 (4.7 dB high at -30 dBm and 16.9 dB high
+  at -15 dBm at ``ss_cold``), and its cubic turns back above about -15 dBm
+  (``doc/blockers.rst``).
 - Its output has no high-pass. The circuit's 20 pF output capacitors block
   DC and the low-frequency products of g2, which the model passes to
   ``id``.

@@ -198,7 +198,35 @@ agree within 0.1 dB.
 
 IIP3 from a two-tone transient at tt, with Tx at 699 MHz (-26 dBm) and the
 blocker at 714 MHz (-30 dBm), is -7.59 dBm against the specification's
-stretch goal of -10 dBm (sign-off). Compression has not been simulated.
+stretch goal of -10 dBm (sign-off). The iip3 deck analyses a window that
+starts 27 ns after the tones, and a blocker deck that waits 1 us for the
+bias moved IIP3 by up to 0.35 dB at similar levels (blocker records), so
+take this figure as good to a few tenths of a dB.
+
+### Under a blocker
+
+With a 699 MHz blocker and a small 729 MHz tone through the drawn core
+(blocker records, transistor figures, tt and ss_cold):
+
+| Blocker, dBm | Compression, dB | Desense, dB | IIP3, dBm | IIP2, dBm |
+|---|---|---|---|---|
+| -40 | 0.01, 0.01 | 0.01, 0.02 | -8.94, -11.13 | +28.9, +17.0 |
+| -30 | 0.06, 0.10 | 0.13, 0.22 | -8.62, -11.14 | +35.9, +12.7 |
+| -25 | 0.18, 0.29 | 0.35, 0.63 | -8.01, -10.70 | +27.2, +6.7 |
+| -20 | 0.45, 0.71 | 0.87, 1.35 | -6.92, -8.22 | +16.0, +5.4 |
+| -15 | 0.95, 1.93 | 1.66, 3.61 | -3.57, -6.51 | +15.7, +0.5 |
+
+Each cell gives tt first, then ss_cold. IM2 rises faster than a square law
+under a strong blocker, so at ss_cold the IIP2 falls below +10 dBm for
+blockers above about -30 dBm, although the specification's single-tone
+figure is met. The transistor IIP2 figures are still settling at the end of
+the run and read about 0.8 dB high. The real-number model follows
+compression, desense and IIP3 up to a -30 dBm blocker and overstates the
+first two above it, which is the safe side, but its IIP2 does not fall with
+the blocker and reads 4.7 dB high at -30 dBm and 16.9 dB high at -15 dBm at
+ss_cold. Chip simulations of strong blockers must not take the model's IM2
+as the IP's. Above about -15 dBm the model's cubic turns back and is of no
+use.
 
 ## Real-number model
 
