@@ -41,10 +41,6 @@ def one_pole(gm_low, gm_high, f_low=FIT_HZ[0], f_high=FIT_HZ[1]):
     return gm_low * math.sqrt(1 + (f_low / pole) ** 2), pole
 
 
-def one_pole_gain(g1, pole, frequency):
-    return g1 / math.sqrt(1 + (frequency / pole) ** 2)
-
-
 def point_gain(trace, frequency):
     """|i_d / v_src| of an .ac trace that holds exactly one point, at the frequency given."""
     if len(trace.scale) != 1 or abs(trace.scale[0] - frequency) > 1e-6 * frequency:

@@ -22,7 +22,7 @@ def test_one_pole_recovers_gain_and_pole():
     g1, pole = model.one_pole(pole_gain(600e6), pole_gain(960e6))
     assert g1 == pytest.approx(G1, rel=1e-9)
     assert pole == pytest.approx(POLE, rel=1e-9)
-    assert model.one_pole_gain(g1, pole, 729e6) == pytest.approx(pole_gain(729e6), rel=1e-9)
+    assert pole_gain(729e6, g1, pole) == pytest.approx(pole_gain(729e6), rel=1e-9)
 
 
 def test_one_pole_of_a_rising_gain_is_flat_at_the_mean():

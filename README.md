@@ -84,6 +84,7 @@ is generated from the named sign-off run, as is the table below.
 | phase margin of the feedback loop around Rf with the input open (`stability_pm`) | at least 45 deg | 62.25 deg | 62.201 deg | fs_cold | extracted | met on the schematic |
 | real-number model against the transistors, transconductance at 729 MHz (`model`) | at most 0.5 dB | 0.02147 dB | 0.035084 dB | ff_hot_high_passives | extracted | met on the schematic |
 | start-up with vdd already at its final value and the bias nodes held off (`startup_held`) | at most 10 us | 5.819 us | 7.3296 us | ss_cold | extracted | met on the schematic |
+| S11 over mismatch at sf_hot, worst from 600 to 960 MHz (`s11_mismatch_sf_hot`) | at most -8 dB |  | -7.9531 dB | sf_hot sample 5 | extracted | missed on the schematic |
 | largest distance of ip and in from the loops' set level vset (`dc_level`) | at most 50 mV | 4.134 mV | 5.8239 mV | ss_cold | extracted | met on the schematic |
 | largest distance of ip and in from vset over mismatch at tt (`dc_level_mismatch`) | at most 50 mV |  | 24.015 mV | tt sample 10 | extracted | met on the schematic |
 | smallest V_DS - V_DSAT over every device of the gmA and gmB stacks (`headroom`) | at least 50 mV | 195.8 mV | 123.21 mV | ss_cold | extracted | met on the schematic |
@@ -97,7 +98,7 @@ is generated from the named sign-off run, as is the table below.
 | transconductance of the real-number model in Verilator at 729 MHz and -30 dBm, fitted at the corner (`model_gm`) | at least 30 mS | 36.85 mS | 33.672 mS | sf_hot | extracted | met on the schematic |
 | transconductance at 729 MHz with the core extracted and the bias from its schematic (`core_gm`) | at least 30 mS | 37.64 mS | 33.688 mS | sf_hot | extracted | met |
 
-Run: the sign-off runs of commit ec7b166 (signoff run on signoff/lna.toml and signoff/lna_core.toml, 2026-12-22).
+Run: the sign-off runs of commit 9dac388 (signoff run on signoff/lna.toml and signoff/lna_core.toml, 2026-12-22).
 <!-- end of results -->
 
 The table and `doc/datasheet.md` are written by `make datasheet`
