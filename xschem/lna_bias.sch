@@ -214,53 +214,29 @@ C {devices/lab_pin.sym} 920 1420 0 1 {name=l38 lab=vss}
 T {3/8 of ref, kick falls once ref passes about half its current} 800 1500 0 0 0.25 0.25 {}
 T {SET LEVEL} -60 2260 0 0 0.5 0.5 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 2420 0 0 {name=set_top
-L=168
+L=200
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 N 0 2390 0 2370 {lab=vdd}
 C {devices/lab_pin.sym} 0 2370 0 1 {name=l39 lab=vdd}
-N 0 2450 0 2470 {lab=vhigh}
-C {devices/lab_pin.sym} 0 2470 0 1 {name=l40 lab=vhigh}
+N 0 2450 0 2470 {lab=vset}
+C {devices/lab_pin.sym} 0 2470 0 1 {name=l40 lab=vset}
 N -20 2420 -40 2420 {lab=vss}
 C {devices/lab_pin.sym} -40 2420 0 0 {name=l41 lab=vss}
-T {vhigh = 0.58 vdd, falling boost threshold} -40 2500 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 420 2420 0 0 {name=set_high
-L=32
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-N 420 2390 420 2370 {lab=vhigh}
-C {devices/lab_pin.sym} 420 2370 0 1 {name=l42 lab=vhigh}
-N 420 2450 420 2470 {lab=vset}
-C {devices/lab_pin.sym} 420 2470 0 1 {name=l43 lab=vset}
-N 400 2420 380 2420 {lab=vss}
-C {devices/lab_pin.sym} 380 2420 0 0 {name=l44 lab=vss}
-T {vset = vdd/2, 4 uA} 380 2500 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 840 2420 0 0 {name=set_mid
-L=32
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-N 840 2390 840 2370 {lab=vset}
-C {devices/lab_pin.sym} 840 2370 0 1 {name=l45 lab=vset}
-N 840 2450 840 2470 {lab=vlow}
-C {devices/lab_pin.sym} 840 2470 0 1 {name=l46 lab=vlow}
-N 820 2420 800 2420 {lab=vss}
-C {devices/lab_pin.sym} 800 2420 0 0 {name=l47 lab=vss}
-T {vlow = 0.42 vdd, rising boost threshold} 800 2500 0 0 0.25 0.25 {}
+T {vset = vdd/2, 4.8 uA} -40 2500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1260 2420 0 0 {name=set_lower
-L=168
+L=200
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-N 1260 2390 1260 2370 {lab=vlow}
-C {devices/lab_pin.sym} 1260 2370 0 1 {name=l48 lab=vlow}
+N 1260 2390 1260 2370 {lab=vset}
+C {devices/lab_pin.sym} 1260 2370 0 1 {name=l48 lab=vset}
 N 1260 2450 1260 2470 {lab=vss}
 C {devices/lab_pin.sym} 1260 2470 0 1 {name=l49 lab=vss}
 N 1240 2420 1220 2420 {lab=vss}
 C {devices/lab_pin.sym} 1220 2420 0 0 {name=l50 lab=vss}
-T {two contact pairs in each half keep vset at vdd/2} 1220 2500 0 0 0.25 0.25 {}
+T {matched to set_top} 1220 2500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2420 0 0 {name=set_cap model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 N 1680 2390 1680 2370 {lab=vset}
 C {devices/lab_pin.sym} 1680 2370 0 1 {name=l51 lab=vset}
@@ -584,16 +560,16 @@ N 1240 5260 1220 5260 {lab=vss}
 C {devices/lab_pin.sym} 1220 5260 0 0 {name=l112 lab=vss}
 T {a third of the trim resistor} 1220 5340 0 0 0.25 0.25 {}
 T {OUTPUT LOOP A} -60 6100 0 0 0.5 0.5 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 6260 0 0 {name=a_filter model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 6260 0 0 {name=a_filter model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 N 0 6230 0 6210 {lab=sense_a}
 C {devices/lab_pin.sym} 0 6210 0 1 {name=l113 lab=sense_a}
 N 0 6290 0 6310 {lab=vss}
 C {devices/lab_pin.sym} 0 6310 0 1 {name=l114 lab=vss}
-T {filters sense_a against RF} -40 6340 0 0 0.25 0.25 {}
+T {filters sense_a against RF, 0.8 pF beside the pair gate} -40 6340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 6260 0 0 {name=a_tail_set
 L=1
-W=10
-nf=2
+W=80
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -612,11 +588,11 @@ N 400 6260 380 6260 {lab=ngate}
 C {devices/lab_pin.sym} 380 6260 0 0 {name=l117 lab=ngate}
 N 440 6260 500 6260 {lab=vss}
 C {devices/lab_pin.sym} 500 6260 0 1 {name=l118 lab=vss}
-T {2.3 uA each side, sources split for the degeneration} 380 6340 0 0 0.25 0.25 {}
+T {16 fingers, 19 uA each side, sources split for the degeneration} 380 6340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 6260 0 0 {name=a_tail_sense
 L=1
-W=10
-nf=2
+W=80
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -637,9 +613,9 @@ N 860 6260 920 6260 {lab=vss}
 C {devices/lab_pin.sym} 920 6260 0 1 {name=l122 lab=vss}
 T {matched to a_tail_set} 800 6340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 6260 0 0 {name=a_in_set
-L=2
-W=8
-nf=1
+L=1
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -658,11 +634,11 @@ N 1240 6260 1220 6260 {lab=vset}
 C {devices/lab_pin.sym} 1220 6260 0 0 {name=l125 lab=vset}
 N 1280 6260 1340 6260 {lab=vss}
 C {devices/lab_pin.sym} 1340 6260 0 1 {name=l126 lab=vss}
-T {regular-Vt pair in weak inversion, 16 um2 against offset, tails keep 0.12 V at 1.62 V} 1220 6340 0 0 0.25 0.25 {}
+T {regular-Vt pair in weak inversion, 32 um2 against offset, small gate on the sense node} 1220 6340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 6260 0 0 {name=a_in_sense
-L=2
-W=8
-nf=1
+L=1
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -683,7 +659,7 @@ N 1700 6260 1760 6260 {lab=vss}
 C {devices/lab_pin.sym} 1760 6260 0 1 {name=l130 lab=vss}
 T {matched to a_in_set} 1640 6340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 6260 0 0 {name=a_deg
-L=150
+L=240
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -693,11 +669,11 @@ N 2100 6290 2100 6310 {lab=a_src_sense}
 C {devices/lab_pin.sym} 2100 6310 0 1 {name=l132 lab=a_src_sense}
 N 2080 6260 2060 6260 {lab=vss}
 C {devices/lab_pin.sym} 2060 6260 0 0 {name=l133 lab=vss}
-T {140 kohm between the sources, gm near 6 uS} 2060 6340 0 0 0.25 0.25 {}
+T {220 kohm between the sources, linear over the whole sense range, so no slew help is needed} 2060 6340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 6680 0 0 {name=a_load
 L=3
-W=8
-nf=1
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -716,11 +692,11 @@ N -20 6680 -40 6680 {lab=a_mirror}
 C {devices/lab_pin.sym} -40 6680 0 0 {name=l136 lab=a_mirror}
 N 20 6680 80 6680 {lab=vdd}
 C {devices/lab_pin.sym} 80 6680 0 1 {name=l137 lab=vdd}
-T {W/L 2.7, low gm/I against offset} -40 6760 0 0 0.25 0.25 {}
+T {four fingers at L = 3 um, low gm/I against offset} -40 6760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 6680 0 0 {name=a_out
 L=3
-W=8
-nf=1
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -740,12 +716,12 @@ C {devices/lab_pin.sym} 380 6680 0 0 {name=l140 lab=a_mirror}
 N 440 6680 500 6680 {lab=vdd}
 C {devices/lab_pin.sym} 500 6680 0 1 {name=l141 lab=vdd}
 T {matched to a_load} 380 6760 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 6680 0 0 {name=a_comp model=cap_mim_m3_1 W=122.47 L=122.47 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 6680 0 0 {name=a_comp model=cap_mim_m3_1 W=105 L=105 MF=1 spiceprefix=X}
 N 840 6650 840 6630 {lab=a_zero}
 C {devices/lab_pin.sym} 840 6630 0 1 {name=l142 lab=a_zero}
 N 840 6710 840 6730 {lab=vss}
 C {devices/lab_pin.sym} 840 6730 0 1 {name=l143 lab=vss}
-T {30 pF, dominant pole of loop a} 800 6760 0 0 0.25 0.25 {}
+T {22 pF, dominant pole of loop a, faster than loop b, whose gate feed adds a pole near 0.7 MHz} 800 6760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1260 6680 0 0 {name=a_zero_res
 L=23
 model=res_high_po_0p35
@@ -781,347 +757,6 @@ C {devices/lab_pin.sym} 1640 6680 0 0 {name=l149 lab=floor_ref}
 N 1700 6680 1760 6680 {lab=vss}
 C {devices/lab_pin.sym} 1760 6680 0 1 {name=l150 lab=vss}
 T {W/L 1/4, keeps a_ret off 0 V without loading it at 110 C} 1640 6760 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 6680 0 0 {name=a_boost_tail
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 2120 6650 2120 6630 {lab=vdd}
-C {devices/lab_pin.sym} 2120 6630 0 1 {name=l151 lab=vdd}
-N 2120 6710 2120 6730 {lab=a_boost}
-C {devices/lab_pin.sym} 2120 6730 0 1 {name=l152 lab=a_boost}
-N 2080 6680 2060 6680 {lab=pgate}
-C {devices/lab_pin.sym} 2060 6680 0 0 {name=l153 lab=pgate}
-N 2120 6680 2180 6680 {lab=vdd}
-C {devices/lab_pin.sym} 2180 6680 0 1 {name=l154 lab=vdd}
-T {one finger, 4.7 uA} 2060 6760 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 7100 0 0 {name=a_boost_on
-L=1
-W=32
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 20 7070 20 7050 {lab=a_boost}
-C {devices/lab_pin.sym} 20 7050 0 1 {name=l155 lab=a_boost}
-N 20 7130 20 7150 {lab=a_boost_drain}
-C {devices/lab_pin.sym} 20 7150 0 1 {name=l156 lab=a_boost_drain}
-N -20 7100 -40 7100 {lab=sense_a}
-C {devices/lab_pin.sym} -40 7100 0 0 {name=l157 lab=sense_a}
-N 20 7100 80 7100 {lab=a_boost}
-C {devices/lab_pin.sym} 80 7100 0 1 {name=l158 lab=a_boost}
-T {wide regular-Vt pair in weak inversion, boosts while sense_a is below vlow, at 1.62 V and -30 C only below about 0.5 V} -40 7180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 7100 0 0 {name=a_boost_off
-L=1
-W=32
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 440 7070 440 7050 {lab=a_boost}
-C {devices/lab_pin.sym} 440 7050 0 1 {name=l159 lab=a_boost}
-N 440 7130 440 7150 {lab=vss}
-C {devices/lab_pin.sym} 440 7150 0 1 {name=l160 lab=vss}
-N 400 7100 380 7100 {lab=vlow}
-C {devices/lab_pin.sym} 380 7100 0 0 {name=l161 lab=vlow}
-N 440 7100 500 7100 {lab=a_boost}
-C {devices/lab_pin.sym} 500 7100 0 1 {name=l162 lab=a_boost}
-T {matched to a_boost_on} 380 7180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 7100 0 0 {name=a_boost_bleed
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 860 7070 860 7050 {lab=a_boost_drain}
-C {devices/lab_pin.sym} 860 7050 0 1 {name=l163 lab=a_boost_drain}
-N 860 7130 860 7150 {lab=vss}
-C {devices/lab_pin.sym} 860 7150 0 1 {name=l164 lab=vss}
-N 820 7100 800 7100 {lab=ngate}
-C {devices/lab_pin.sym} 800 7100 0 0 {name=l165 lab=ngate}
-N 860 7100 920 7100 {lab=vss}
-C {devices/lab_pin.sym} 920 7100 0 1 {name=l166 lab=vss}
-T {dead zone, takes the first 1.2 uA, so the boost is off near vset} 800 7180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 7100 0 0 {name=a_boost_diode
-L=1
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1280 7070 1280 7050 {lab=a_boost_drain}
-C {devices/lab_pin.sym} 1280 7050 0 1 {name=l167 lab=a_boost_drain}
-N 1280 7130 1280 7150 {lab=vss}
-C {devices/lab_pin.sym} 1280 7150 0 1 {name=l168 lab=vss}
-N 1240 7100 1220 7100 {lab=a_boost_drain}
-C {devices/lab_pin.sym} 1220 7100 0 0 {name=l169 lab=a_boost_drain}
-N 1280 7100 1340 7100 {lab=vss}
-C {devices/lab_pin.sym} 1340 7100 0 1 {name=l170 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 7100 0 0 {name=a_boost_sink
-L=1
-W=28
-nf=7
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1700 7070 1700 7050 {lab=a_mirror}
-C {devices/lab_pin.sym} 1700 7050 0 1 {name=l171 lab=a_mirror}
-N 1700 7130 1700 7150 {lab=vss}
-C {devices/lab_pin.sym} 1700 7150 0 1 {name=l172 lab=vss}
-N 1660 7100 1640 7100 {lab=a_boost_drain}
-C {devices/lab_pin.sym} 1640 7100 0 0 {name=l173 lab=a_boost_drain}
-N 1700 7100 1760 7100 {lab=vss}
-C {devices/lab_pin.sym} 1760 7100 0 1 {name=l174 lab=vss}
-T {seven times the excess into the amplifier mirror, makes up for the earlier cut-off} 1640 7180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 7100 0 0 {name=a_down_tail
-L=1
-W=20
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 2120 7070 2120 7050 {lab=a_down}
-C {devices/lab_pin.sym} 2120 7050 0 1 {name=l175 lab=a_down}
-N 2120 7130 2120 7150 {lab=vss}
-C {devices/lab_pin.sym} 2120 7150 0 1 {name=l176 lab=vss}
-N 2080 7100 2060 7100 {lab=ngate}
-C {devices/lab_pin.sym} 2060 7100 0 0 {name=l177 lab=ngate}
-N 2120 7100 2180 7100 {lab=vss}
-C {devices/lab_pin.sym} 2180 7100 0 1 {name=l178 lab=vss}
-T {four fingers, 4.6 uA} 2060 7180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 7520 0 0 {name=a_down_on
-L=1
-W=32
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 20 7490 20 7470 {lab=a_down_drain}
-C {devices/lab_pin.sym} 20 7470 0 1 {name=l179 lab=a_down_drain}
-N 20 7550 20 7570 {lab=a_down}
-C {devices/lab_pin.sym} 20 7570 0 1 {name=l180 lab=a_down}
-N -20 7520 -40 7520 {lab=sense_a}
-C {devices/lab_pin.sym} -40 7520 0 0 {name=l181 lab=sense_a}
-N 20 7520 80 7520 {lab=vss}
-C {devices/lab_pin.sym} 80 7520 0 1 {name=l182 lab=vss}
-T {regular-Vt pair in weak inversion, acts while sense_a is above vhigh} -40 7600 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 7520 0 0 {name=a_down_off
-L=1
-W=32
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 440 7490 440 7470 {lab=vdd}
-C {devices/lab_pin.sym} 440 7470 0 1 {name=l183 lab=vdd}
-N 440 7550 440 7570 {lab=a_down}
-C {devices/lab_pin.sym} 440 7570 0 1 {name=l184 lab=a_down}
-N 400 7520 380 7520 {lab=vhigh}
-C {devices/lab_pin.sym} 380 7520 0 0 {name=l185 lab=vhigh}
-N 440 7520 500 7520 {lab=vss}
-C {devices/lab_pin.sym} 500 7520 0 1 {name=l186 lab=vss}
-T {matched to a_down_on} 380 7600 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 7520 0 0 {name=a_down_load
-L=1
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 860 7490 860 7470 {lab=vdd}
-C {devices/lab_pin.sym} 860 7470 0 1 {name=l187 lab=vdd}
-N 860 7550 860 7570 {lab=a_down_drain}
-C {devices/lab_pin.sym} 860 7570 0 1 {name=l188 lab=a_down_drain}
-N 820 7520 800 7520 {lab=a_down_drain}
-C {devices/lab_pin.sym} 800 7520 0 0 {name=l189 lab=a_down_drain}
-N 860 7520 920 7520 {lab=vdd}
-C {devices/lab_pin.sym} 920 7520 0 1 {name=l190 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 7520 0 0 {name=a_down_copy
-L=1
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1280 7490 1280 7470 {lab=vdd}
-C {devices/lab_pin.sym} 1280 7470 0 1 {name=l191 lab=vdd}
-N 1280 7550 1280 7570 {lab=a_down_mid}
-C {devices/lab_pin.sym} 1280 7570 0 1 {name=l192 lab=a_down_mid}
-N 1240 7520 1220 7520 {lab=a_down_drain}
-C {devices/lab_pin.sym} 1220 7520 0 0 {name=l193 lab=a_down_drain}
-N 1280 7520 1340 7520 {lab=vdd}
-C {devices/lab_pin.sym} 1340 7520 0 1 {name=l194 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 7520 0 0 {name=a_down_bleed
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1700 7490 1700 7470 {lab=a_down_mid}
-C {devices/lab_pin.sym} 1700 7470 0 1 {name=l195 lab=a_down_mid}
-N 1700 7550 1700 7570 {lab=vss}
-C {devices/lab_pin.sym} 1700 7570 0 1 {name=l196 lab=vss}
-N 1660 7520 1640 7520 {lab=ngate}
-C {devices/lab_pin.sym} 1640 7520 0 0 {name=l197 lab=ngate}
-N 1700 7520 1760 7520 {lab=vss}
-C {devices/lab_pin.sym} 1760 7520 0 1 {name=l198 lab=vss}
-T {dead zone, takes the first 1.2 uA, so the boost is off near vset} 1640 7600 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 7520 0 0 {name=a_down_diode
-L=1
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 2120 7490 2120 7470 {lab=a_down_mid}
-C {devices/lab_pin.sym} 2120 7470 0 1 {name=l199 lab=a_down_mid}
-N 2120 7550 2120 7570 {lab=vss}
-C {devices/lab_pin.sym} 2120 7570 0 1 {name=l200 lab=vss}
-N 2080 7520 2060 7520 {lab=a_down_mid}
-C {devices/lab_pin.sym} 2060 7520 0 0 {name=l201 lab=a_down_mid}
-N 2120 7520 2180 7520 {lab=vss}
-C {devices/lab_pin.sym} 2180 7520 0 1 {name=l202 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 7940 0 0 {name=a_down_stop
-L=1
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 20 7910 20 7890 {lab=a_zero}
-C {devices/lab_pin.sym} 20 7890 0 1 {name=l203 lab=a_zero}
-N 20 7970 20 7990 {lab=a_down_low}
-C {devices/lab_pin.sym} 20 7990 0 1 {name=l204 lab=a_down_low}
-N -20 7940 -40 7940 {lab=a_zero}
-C {devices/lab_pin.sym} -40 7940 0 0 {name=l205 lab=a_zero}
-N 20 7940 80 7940 {lab=vss}
-C {devices/lab_pin.sym} 80 7940 0 1 {name=l206 lab=vss}
-T {lets go once a_zero falls to one V_GS, so the start-up with ip at vdd leaves a_zero charged} -40 8020 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 7940 0 0 {name=a_down_sink
-L=1
-W=28
-nf=7
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 440 7910 440 7890 {lab=a_down_low}
-C {devices/lab_pin.sym} 440 7890 0 1 {name=l207 lab=a_down_low}
-N 440 7970 440 7990 {lab=vss}
-C {devices/lab_pin.sym} 440 7990 0 1 {name=l208 lab=vss}
-N 400 7940 380 7940 {lab=a_down_mid}
-C {devices/lab_pin.sym} 380 7940 0 0 {name=l209 lab=a_down_mid}
-N 440 7940 500 7940 {lab=vss}
-C {devices/lab_pin.sym} 500 7940 0 1 {name=l210 lab=vss}
-T {seven times the excess, discharges the compensation capacitor} 380 8020 0 0 0.25 0.25 {}
 C {devices/vsource.sym} 840 7940 0 0 {name=Vprobe_a value="dc 0 ac 0"}
 N 840 7910 840 7890 {lab=a_fwd}
 C {devices/lab_pin.sym} 840 7890 0 1 {name=l211 lab=a_fwd}
@@ -1239,16 +874,16 @@ N 860 8360 920 8360 {lab=vdd}
 C {devices/lab_pin.sym} 920 8360 0 1 {name=l233 lab=vdd}
 T {one cascode finger on vcasp, same V_SD as the stage} 800 8440 0 0 0.25 0.25 {}
 T {OUTPUT LOOP B} -60 9200 0 0 0.5 0.5 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 9360 0 0 {name=b_filter model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 9360 0 0 {name=b_filter model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 N 0 9330 0 9310 {lab=sense_b}
 C {devices/lab_pin.sym} 0 9310 0 1 {name=l234 lab=sense_b}
 N 0 9390 0 9410 {lab=vss}
 C {devices/lab_pin.sym} 0 9410 0 1 {name=l235 lab=vss}
-T {filters sense_b against RF} -40 9440 0 0 0.25 0.25 {}
+T {filters sense_b against RF, 0.8 pF beside the pair gate} -40 9440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 9360 0 0 {name=b_tail_set
 L=1
-W=10
-nf=2
+W=80
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1267,11 +902,11 @@ N 400 9360 380 9360 {lab=ngate}
 C {devices/lab_pin.sym} 380 9360 0 0 {name=l238 lab=ngate}
 N 440 9360 500 9360 {lab=vss}
 C {devices/lab_pin.sym} 500 9360 0 1 {name=l239 lab=vss}
-T {2.3 uA each side, sources split for the degeneration} 380 9440 0 0 0.25 0.25 {}
+T {16 fingers, 19 uA each side, sources split for the degeneration} 380 9440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 9360 0 0 {name=b_tail_sense
 L=1
-W=10
-nf=2
+W=80
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1292,9 +927,9 @@ N 860 9360 920 9360 {lab=vss}
 C {devices/lab_pin.sym} 920 9360 0 1 {name=l243 lab=vss}
 T {matched to b_tail_set} 800 9440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 9360 0 0 {name=b_in_set
-L=2
-W=8
-nf=1
+L=1
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1313,11 +948,11 @@ N 1240 9360 1220 9360 {lab=vset}
 C {devices/lab_pin.sym} 1220 9360 0 0 {name=l246 lab=vset}
 N 1280 9360 1340 9360 {lab=vss}
 C {devices/lab_pin.sym} 1340 9360 0 1 {name=l247 lab=vss}
-T {regular-Vt pair in weak inversion, 16 um2 against offset, tails keep 0.12 V at 1.62 V} 1220 9440 0 0 0.25 0.25 {}
+T {regular-Vt pair in weak inversion, 32 um2 against offset, small gate on the sense node} 1220 9440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 9360 0 0 {name=b_in_sense
-L=2
-W=8
-nf=1
+L=1
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1338,7 +973,7 @@ N 1700 9360 1760 9360 {lab=vss}
 C {devices/lab_pin.sym} 1760 9360 0 1 {name=l251 lab=vss}
 T {matched to b_in_set} 1640 9440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 9360 0 0 {name=b_deg
-L=150
+L=240
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -1348,11 +983,11 @@ N 2100 9390 2100 9410 {lab=b_src_sense}
 C {devices/lab_pin.sym} 2100 9410 0 1 {name=l253 lab=b_src_sense}
 N 2080 9360 2060 9360 {lab=vss}
 C {devices/lab_pin.sym} 2060 9360 0 0 {name=l254 lab=vss}
-T {140 kohm between the sources, gm near 6 uS} 2060 9440 0 0 0.25 0.25 {}
+T {220 kohm between the sources, linear over the whole sense range, so no slew help is needed} 2060 9440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 9780 0 0 {name=b_load
 L=3
-W=8
-nf=1
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1371,11 +1006,11 @@ N -20 9780 -40 9780 {lab=b_mirror}
 C {devices/lab_pin.sym} -40 9780 0 0 {name=l257 lab=b_mirror}
 N 20 9780 80 9780 {lab=vdd}
 C {devices/lab_pin.sym} 80 9780 0 1 {name=l258 lab=vdd}
-T {W/L 2.7, low gm/I against offset} -40 9860 0 0 0.25 0.25 {}
+T {four fingers at L = 3 um, low gm/I against offset} -40 9860 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 9780 0 0 {name=b_out
 L=3
-W=8
-nf=1
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1436,347 +1071,6 @@ C {devices/lab_pin.sym} 1640 9780 0 0 {name=l270 lab=floor_ref}
 N 1700 9780 1760 9780 {lab=vss}
 C {devices/lab_pin.sym} 1760 9780 0 1 {name=l271 lab=vss}
 T {W/L 1/4, keeps b_ret off 0 V without loading it at 110 C} 1640 9860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 9780 0 0 {name=b_boost_tail
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 2120 9750 2120 9730 {lab=vdd}
-C {devices/lab_pin.sym} 2120 9730 0 1 {name=l272 lab=vdd}
-N 2120 9810 2120 9830 {lab=b_boost}
-C {devices/lab_pin.sym} 2120 9830 0 1 {name=l273 lab=b_boost}
-N 2080 9780 2060 9780 {lab=pgate}
-C {devices/lab_pin.sym} 2060 9780 0 0 {name=l274 lab=pgate}
-N 2120 9780 2180 9780 {lab=vdd}
-C {devices/lab_pin.sym} 2180 9780 0 1 {name=l275 lab=vdd}
-T {one finger, 4.7 uA} 2060 9860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 10200 0 0 {name=b_boost_on
-L=1
-W=32
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 20 10170 20 10150 {lab=b_boost}
-C {devices/lab_pin.sym} 20 10150 0 1 {name=l276 lab=b_boost}
-N 20 10230 20 10250 {lab=b_boost_drain}
-C {devices/lab_pin.sym} 20 10250 0 1 {name=l277 lab=b_boost_drain}
-N -20 10200 -40 10200 {lab=sense_b}
-C {devices/lab_pin.sym} -40 10200 0 0 {name=l278 lab=sense_b}
-N 20 10200 80 10200 {lab=b_boost}
-C {devices/lab_pin.sym} 80 10200 0 1 {name=l279 lab=b_boost}
-T {wide regular-Vt pair in weak inversion, boosts while sense_b is below vlow, at 1.62 V and -30 C only below about 0.5 V} -40 10280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 10200 0 0 {name=b_boost_off
-L=1
-W=32
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 440 10170 440 10150 {lab=b_boost}
-C {devices/lab_pin.sym} 440 10150 0 1 {name=l280 lab=b_boost}
-N 440 10230 440 10250 {lab=vss}
-C {devices/lab_pin.sym} 440 10250 0 1 {name=l281 lab=vss}
-N 400 10200 380 10200 {lab=vlow}
-C {devices/lab_pin.sym} 380 10200 0 0 {name=l282 lab=vlow}
-N 440 10200 500 10200 {lab=b_boost}
-C {devices/lab_pin.sym} 500 10200 0 1 {name=l283 lab=b_boost}
-T {matched to a_boost_on} 380 10280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 10200 0 0 {name=b_boost_bleed
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 860 10170 860 10150 {lab=b_boost_drain}
-C {devices/lab_pin.sym} 860 10150 0 1 {name=l284 lab=b_boost_drain}
-N 860 10230 860 10250 {lab=vss}
-C {devices/lab_pin.sym} 860 10250 0 1 {name=l285 lab=vss}
-N 820 10200 800 10200 {lab=ngate}
-C {devices/lab_pin.sym} 800 10200 0 0 {name=l286 lab=ngate}
-N 860 10200 920 10200 {lab=vss}
-C {devices/lab_pin.sym} 920 10200 0 1 {name=l287 lab=vss}
-T {dead zone, takes the first 1.2 uA, so the boost is off near vset} 800 10280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 10200 0 0 {name=b_boost_diode
-L=1
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1280 10170 1280 10150 {lab=b_boost_drain}
-C {devices/lab_pin.sym} 1280 10150 0 1 {name=l288 lab=b_boost_drain}
-N 1280 10230 1280 10250 {lab=vss}
-C {devices/lab_pin.sym} 1280 10250 0 1 {name=l289 lab=vss}
-N 1240 10200 1220 10200 {lab=b_boost_drain}
-C {devices/lab_pin.sym} 1220 10200 0 0 {name=l290 lab=b_boost_drain}
-N 1280 10200 1340 10200 {lab=vss}
-C {devices/lab_pin.sym} 1340 10200 0 1 {name=l291 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 10200 0 0 {name=b_boost_sink
-L=1
-W=28
-nf=7
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1700 10170 1700 10150 {lab=b_mirror}
-C {devices/lab_pin.sym} 1700 10150 0 1 {name=l292 lab=b_mirror}
-N 1700 10230 1700 10250 {lab=vss}
-C {devices/lab_pin.sym} 1700 10250 0 1 {name=l293 lab=vss}
-N 1660 10200 1640 10200 {lab=b_boost_drain}
-C {devices/lab_pin.sym} 1640 10200 0 0 {name=l294 lab=b_boost_drain}
-N 1700 10200 1760 10200 {lab=vss}
-C {devices/lab_pin.sym} 1760 10200 0 1 {name=l295 lab=vss}
-T {seven times the excess into the amplifier mirror, makes up for the earlier cut-off} 1640 10280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 10200 0 0 {name=b_down_tail
-L=1
-W=20
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 2120 10170 2120 10150 {lab=b_down}
-C {devices/lab_pin.sym} 2120 10150 0 1 {name=l296 lab=b_down}
-N 2120 10230 2120 10250 {lab=vss}
-C {devices/lab_pin.sym} 2120 10250 0 1 {name=l297 lab=vss}
-N 2080 10200 2060 10200 {lab=ngate}
-C {devices/lab_pin.sym} 2060 10200 0 0 {name=l298 lab=ngate}
-N 2120 10200 2180 10200 {lab=vss}
-C {devices/lab_pin.sym} 2180 10200 0 1 {name=l299 lab=vss}
-T {four fingers, 4.6 uA} 2060 10280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 10620 0 0 {name=b_down_on
-L=1
-W=32
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 20 10590 20 10570 {lab=b_down_drain}
-C {devices/lab_pin.sym} 20 10570 0 1 {name=l300 lab=b_down_drain}
-N 20 10650 20 10670 {lab=b_down}
-C {devices/lab_pin.sym} 20 10670 0 1 {name=l301 lab=b_down}
-N -20 10620 -40 10620 {lab=sense_b}
-C {devices/lab_pin.sym} -40 10620 0 0 {name=l302 lab=sense_b}
-N 20 10620 80 10620 {lab=vss}
-C {devices/lab_pin.sym} 80 10620 0 1 {name=l303 lab=vss}
-T {regular-Vt pair in weak inversion, acts while sense_b is above vhigh} -40 10700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 10620 0 0 {name=b_down_off
-L=1
-W=32
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 440 10590 440 10570 {lab=vdd}
-C {devices/lab_pin.sym} 440 10570 0 1 {name=l304 lab=vdd}
-N 440 10650 440 10670 {lab=b_down}
-C {devices/lab_pin.sym} 440 10670 0 1 {name=l305 lab=b_down}
-N 400 10620 380 10620 {lab=vhigh}
-C {devices/lab_pin.sym} 380 10620 0 0 {name=l306 lab=vhigh}
-N 440 10620 500 10620 {lab=vss}
-C {devices/lab_pin.sym} 500 10620 0 1 {name=l307 lab=vss}
-T {matched to a_down_on} 380 10700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 10620 0 0 {name=b_down_load
-L=1
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 860 10590 860 10570 {lab=vdd}
-C {devices/lab_pin.sym} 860 10570 0 1 {name=l308 lab=vdd}
-N 860 10650 860 10670 {lab=b_down_drain}
-C {devices/lab_pin.sym} 860 10670 0 1 {name=l309 lab=b_down_drain}
-N 820 10620 800 10620 {lab=b_down_drain}
-C {devices/lab_pin.sym} 800 10620 0 0 {name=l310 lab=b_down_drain}
-N 860 10620 920 10620 {lab=vdd}
-C {devices/lab_pin.sym} 920 10620 0 1 {name=l311 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 10620 0 0 {name=b_down_copy
-L=1
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1280 10590 1280 10570 {lab=vdd}
-C {devices/lab_pin.sym} 1280 10570 0 1 {name=l312 lab=vdd}
-N 1280 10650 1280 10670 {lab=b_down_mid}
-C {devices/lab_pin.sym} 1280 10670 0 1 {name=l313 lab=b_down_mid}
-N 1240 10620 1220 10620 {lab=b_down_drain}
-C {devices/lab_pin.sym} 1220 10620 0 0 {name=l314 lab=b_down_drain}
-N 1280 10620 1340 10620 {lab=vdd}
-C {devices/lab_pin.sym} 1340 10620 0 1 {name=l315 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 10620 0 0 {name=b_down_bleed
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1700 10590 1700 10570 {lab=b_down_mid}
-C {devices/lab_pin.sym} 1700 10570 0 1 {name=l316 lab=b_down_mid}
-N 1700 10650 1700 10670 {lab=vss}
-C {devices/lab_pin.sym} 1700 10670 0 1 {name=l317 lab=vss}
-N 1660 10620 1640 10620 {lab=ngate}
-C {devices/lab_pin.sym} 1640 10620 0 0 {name=l318 lab=ngate}
-N 1700 10620 1760 10620 {lab=vss}
-C {devices/lab_pin.sym} 1760 10620 0 1 {name=l319 lab=vss}
-T {dead zone, takes the first 1.2 uA, so the boost is off near vset} 1640 10700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 10620 0 0 {name=b_down_diode
-L=1
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 2120 10590 2120 10570 {lab=b_down_mid}
-C {devices/lab_pin.sym} 2120 10570 0 1 {name=l320 lab=b_down_mid}
-N 2120 10650 2120 10670 {lab=vss}
-C {devices/lab_pin.sym} 2120 10670 0 1 {name=l321 lab=vss}
-N 2080 10620 2060 10620 {lab=b_down_mid}
-C {devices/lab_pin.sym} 2060 10620 0 0 {name=l322 lab=b_down_mid}
-N 2120 10620 2180 10620 {lab=vss}
-C {devices/lab_pin.sym} 2180 10620 0 1 {name=l323 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 11040 0 0 {name=b_down_stop
-L=1
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 20 11010 20 10990 {lab=b_zero}
-C {devices/lab_pin.sym} 20 10990 0 1 {name=l324 lab=b_zero}
-N 20 11070 20 11090 {lab=b_down_low}
-C {devices/lab_pin.sym} 20 11090 0 1 {name=l325 lab=b_down_low}
-N -20 11040 -40 11040 {lab=b_zero}
-C {devices/lab_pin.sym} -40 11040 0 0 {name=l326 lab=b_zero}
-N 20 11040 80 11040 {lab=vss}
-C {devices/lab_pin.sym} 80 11040 0 1 {name=l327 lab=vss}
-T {lets go once a_zero falls to one V_GS, so the start-up with ip at vdd leaves a_zero charged} -40 11120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 11040 0 0 {name=b_down_sink
-L=1
-W=28
-nf=7
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 440 11010 440 10990 {lab=b_down_low}
-C {devices/lab_pin.sym} 440 10990 0 1 {name=l328 lab=b_down_low}
-N 440 11070 440 11090 {lab=vss}
-C {devices/lab_pin.sym} 440 11090 0 1 {name=l329 lab=vss}
-N 400 11040 380 11040 {lab=b_down_mid}
-C {devices/lab_pin.sym} 380 11040 0 0 {name=l330 lab=b_down_mid}
-N 440 11040 500 11040 {lab=vss}
-C {devices/lab_pin.sym} 500 11040 0 1 {name=l331 lab=vss}
-T {seven times the excess, discharges the compensation capacitor} 380 11120 0 0 0.25 0.25 {}
 C {devices/vsource.sym} 840 11040 0 0 {name=Vprobe_b value="dc 0 ac 0"}
 N 840 11010 840 10990 {lab=b_fwd}
 C {devices/lab_pin.sym} 840 10990 0 1 {name=l332 lab=b_fwd}
