@@ -82,7 +82,7 @@ $(MODEL_BUILD)/lna_model_tb: $(MODEL_SOURCES)
 		--Mdir $(MODEL_BUILD) --top-module lna_model_tb -o lna_model_tb $(MODEL_SOURCES)
 
 # BENCHES AT TT
-BENCHES := ac noise dc loops stability spread function iip2 iip2_diag iip3
+BENCHES := ac noise dc loops stability spread function supply_step burst iip2 iip2_diag iip3
 .PHONY: sim test pytest signoff
 
 # Every bench runs even where one fails, since the iip2 row is refused on purpose.
@@ -112,7 +112,7 @@ DIAGNOSTICS := diagnostics/lna_diag.toml
 DIAGNOSTICS_DIR := build/diagnostics
 SIGNOFF_CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_low_passives ff_hot_high_passives
-CROSSING_BENCHES := ac noise dc loops stability
+CROSSING_BENCHES := ac noise dc loops stability function supply_step burst
 RUN_DIAGNOSTICS := python3 diagnostics/run.py --config $(DIAGNOSTICS)
 PAD_CAPACITANCE := 0,0.025p,0.05p,0.075p,0.1p,0.125p,0.15p,0.2p,0.5p,1p,2p
 .PHONY: iip2-diag two-tone crossings extraction-compare stability-check pad-allowance model-records
@@ -127,7 +127,7 @@ two-tone: views
 
 crossings: views
 	$(RUN_DIAGNOSTICS) --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS) --strict \
-		--title "Short benches at the crossings of the ranges" --out $(DIAGNOSTICS_DIR)/crossings.md
+		--title "Short benches, start-up and settling at the crossings of the ranges" --out $(DIAGNOSTICS_DIR)/crossings.md
 
 extraction-compare: views
 	$(RUN_DIAGNOSTICS) --benches ac noise --corners $(SIGNOFF_CORNERS) ff_hot_high_passives --by-corner --strict \

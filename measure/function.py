@@ -1,43 +1,15 @@
 from measure.rf import dbm, phasors
+from measure.settling import LEVEL_BAND_V, LEVEL_NODES, SETTLED_US, TOLERANCE, bias_live, mean, reentry_time
 from measure.spice import MeasureError, main, read_wrdata
 
 WINDOW_US = 20.0
-SETTLED_US = 1.0
-TOLERANCE = 0.02
-LEVEL_BAND_V = 0.05
-BUDGET_A = 7.8e-3
-STARTUP_LET_GO = 0.01
 TIA_VOLT = 0.6
-LEVEL_NODES = ("v(xdut.xcore.ip)", "v(xdut.xcore.in)")
 
 TONE_HZ = 729e6
 TONE_DBM = -40.0
 TONE_START_S = 20e-6
 TONE_SKIP_PERIODS = 9
 TONE_PERIODS = 20
-
-
-def mean(time, values, start, stop):
-    """Time average over [start, stop] by the trapezoid rule on the simulator's own steps."""
-    points = [(t, v) for t, v in zip(time, values) if start <= t <= stop]
-    if len(points) < 2 or points[-1][0] - points[0][0] < 0.5 * (stop - start):
-        raise MeasureError(f"too few points from {start:.4g} to {stop:.4g} s")
-    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
-    return area / (points[-1][0] - points[0][0])
-
-
-def reentry_time(time, values, settled, band):
-    """When the trace last comes back inside settled +/- band, or None where it never leaves it."""
-    outside = [n for n, value in enumerate(values) if abs(value - settled) > band]
-    if not outside:
-        return None
-    last = outside[-1]
-    if last + 1 >= len(values):
-        raise MeasureError("trace ends outside its settled band")
-    before, after = values[last] - settled, values[last + 1] - settled
-    edge = band if before > 0 else -band
-    share = (before - edge) / (before - after)
-    return time[last] + share * (time[last + 1] - time[last])
 
 
 def startup_time(time, supply, current, startup, reference, end, levels=()):
@@ -55,13 +27,9 @@ def startup_time(time, supply, current, startup, reference, end, levels=()):
     levels = [level[: len(time)] for level in levels]
 
     settled_from = end - SETTLED_US * 1e-6
+    if not bias_live(time, current, startup, reference, settled_from, end):
+        return WINDOW_US
     settled = mean(time, current, settled_from, end)
-    startup_mean = abs(mean(time, startup, settled_from, end))
-    reference_mean = abs(mean(time, reference, settled_from, end))
-    if settled < BUDGET_A / 2:
-        return WINDOW_US
-    if startup_mean >= STARTUP_LET_GO * reference_mean:
-        return WINDOW_US
 
     # Supply current, then each level
     traces = [(current, settled, TOLERANCE * settled)]

@@ -3,7 +3,7 @@ import pytest
 from conftest import ROOT, section
 
 LOADED = ["ac", "noise", "dc", "loops", "spread", "iip2", "iip2_diag", "iip2_two_tone", "iip3", "function",
-          "stability", "pad_allowance", "model_blocker"]
+          "supply_step", "burst", "stability", "pad_allowance", "model_blocker"]
 
 # Core nets as the schematic copy of the stability diagnostic names them
 LOOP_NETS = {"rfin": "gate", "lop": "vdd", "lon": "vdd"}

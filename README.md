@@ -115,7 +115,11 @@ that the row runs. The `iip2` rows are open because the kit's switch model,
 not the circuit, sets the second harmonic in that bench; the `iip2_diag`
 rows stand in for them (`doc/linearity.rst`). The `s11_mismatch_sf_hot`
 row is open because two of its ten mismatch samples miss -8 dB at sf_hot,
-the corner of the least margin (`doc/attempts/s11.rst`). Every open row and every part
+the corner of the least margin (`doc/attempts/s11.rst`). The `startup_range`,
+`startup_held_range` and `supply_step_settle` rows are open because the
+output loops fall into limit cycles at 1.98 V (at tt and 110 C after the held
+start, and at `ss_cold` after the supply step), which the loop margin rows do
+not see. Every open row and every part
 not built yet is listed in `signoff/pending` with its reason, and
 `doc/attempts/` records what was tried for each missed row.
 
@@ -136,7 +140,7 @@ Runs outside CI, with their records:
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make crossings` | the short benches at slow and cold, fast and hot at 1.62 V, and slow and fast transistors against the opposite passives | `doc/crossings.rst` |
+| `make crossings` | the short benches, start-up, the supply step and the burst at slow and cold, fast and hot at 1.62 V, and slow and fast transistors against the opposite passives | `doc/crossings.rst` |
 | `make iip2-diag` | the `iip2` deck and the switch-DC copy side by side at every corner | `doc/linearity.rst` |
 | `make two-tone` | the specification's two-tone IIP2 check at tt and ss_cold | `doc/linearity.rst` |
 | `make extraction-compare` | `ac` and `noise` at every corner on the schematic core and on the drawn core | `doc/layout.rst` |
