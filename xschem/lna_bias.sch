@@ -567,9 +567,9 @@ N 0 6290 0 6310 {lab=vss}
 C {devices/lab_pin.sym} 0 6310 0 1 {name=l114 lab=vss}
 T {filters sense_a against RF, 0.8 pF beside the pair gate} -40 6340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 6260 0 0 {name=a_tail_set
-L=1
-W=80
-nf=16
+L=2
+W=50
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -588,11 +588,11 @@ N 400 6260 380 6260 {lab=ngate}
 C {devices/lab_pin.sym} 380 6260 0 0 {name=l117 lab=ngate}
 N 440 6260 500 6260 {lab=vss}
 C {devices/lab_pin.sym} 500 6260 0 1 {name=l118 lab=vss}
-T {16 fingers, 19 uA each side, sources split for the degeneration} 380 6340 0 0 0.25 0.25 {}
+T {5.9 uA each side, L = 2 um for matching, sources split for the degeneration} 380 6340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 6260 0 0 {name=a_tail_sense
-L=1
-W=80
-nf=16
+L=2
+W=50
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -659,7 +659,7 @@ N 1700 6260 1760 6260 {lab=vss}
 C {devices/lab_pin.sym} 1760 6260 0 1 {name=l130 lab=vss}
 T {matched to a_in_set} 1640 6340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 6260 0 0 {name=a_deg
-L=240
+L=160
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -669,11 +669,11 @@ N 2100 6290 2100 6310 {lab=a_src_sense}
 C {devices/lab_pin.sym} 2100 6310 0 1 {name=l132 lab=a_src_sense}
 N 2080 6260 2060 6260 {lab=vss}
 C {devices/lab_pin.sym} 2060 6260 0 0 {name=l133 lab=vss}
-T {220 kohm between the sources, linear over the whole sense range, so no slew help is needed} 2060 6340 0 0 0.25 0.25 {}
+T {150 kohm between the sources, linear over about 0.9 V of error, so no slew help is needed} 2060 6340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 6680 0 0 {name=a_load
-L=3
-W=32
-nf=4
+L=6
+W=16
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -692,11 +692,11 @@ N -20 6680 -40 6680 {lab=a_mirror}
 C {devices/lab_pin.sym} -40 6680 0 0 {name=l136 lab=a_mirror}
 N 20 6680 80 6680 {lab=vdd}
 C {devices/lab_pin.sym} 80 6680 0 1 {name=l137 lab=vdd}
-T {four fingers at L = 3 um, low gm/I against offset} -40 6760 0 0 0.25 0.25 {}
+T {W/L 2.7 at L = 6 um, low gm/I against offset} -40 6760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 6680 0 0 {name=a_out
-L=3
-W=32
-nf=4
+L=6
+W=16
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -716,12 +716,12 @@ C {devices/lab_pin.sym} 380 6680 0 0 {name=l140 lab=a_mirror}
 N 440 6680 500 6680 {lab=vdd}
 C {devices/lab_pin.sym} 500 6680 0 1 {name=l141 lab=vdd}
 T {matched to a_load} 380 6760 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 6680 0 0 {name=a_comp model=cap_mim_m3_1 W=105 L=105 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 6680 0 0 {name=a_comp model=cap_mim_m3_1 W=95 L=95 MF=1 spiceprefix=X}
 N 840 6650 840 6630 {lab=a_zero}
 C {devices/lab_pin.sym} 840 6630 0 1 {name=l142 lab=a_zero}
 N 840 6710 840 6730 {lab=vss}
 C {devices/lab_pin.sym} 840 6730 0 1 {name=l143 lab=vss}
-T {22 pF, dominant pole of loop a, faster than loop b, whose gate feed adds a pole near 0.7 MHz} 800 6760 0 0 0.25 0.25 {}
+T {18 pF, dominant pole of loop a, faster than loop b, whose gate feed adds a pole near 0.7 MHz} 800 6760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1260 6680 0 0 {name=a_zero_res
 L=23
 model=res_high_po_0p35
@@ -881,9 +881,9 @@ N 0 9390 0 9410 {lab=vss}
 C {devices/lab_pin.sym} 0 9410 0 1 {name=l235 lab=vss}
 T {filters sense_b against RF, 0.8 pF beside the pair gate} -40 9440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 9360 0 0 {name=b_tail_set
-L=1
-W=80
-nf=16
+L=2
+W=50
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -902,11 +902,11 @@ N 400 9360 380 9360 {lab=ngate}
 C {devices/lab_pin.sym} 380 9360 0 0 {name=l238 lab=ngate}
 N 440 9360 500 9360 {lab=vss}
 C {devices/lab_pin.sym} 500 9360 0 1 {name=l239 lab=vss}
-T {16 fingers, 19 uA each side, sources split for the degeneration} 380 9440 0 0 0.25 0.25 {}
+T {5.9 uA each side, L = 2 um for matching, sources split for the degeneration} 380 9440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 9360 0 0 {name=b_tail_sense
-L=1
-W=80
-nf=16
+L=2
+W=50
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -973,7 +973,7 @@ N 1700 9360 1760 9360 {lab=vss}
 C {devices/lab_pin.sym} 1760 9360 0 1 {name=l251 lab=vss}
 T {matched to b_in_set} 1640 9440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 9360 0 0 {name=b_deg
-L=240
+L=160
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -983,11 +983,11 @@ N 2100 9390 2100 9410 {lab=b_src_sense}
 C {devices/lab_pin.sym} 2100 9410 0 1 {name=l253 lab=b_src_sense}
 N 2080 9360 2060 9360 {lab=vss}
 C {devices/lab_pin.sym} 2060 9360 0 0 {name=l254 lab=vss}
-T {220 kohm between the sources, linear over the whole sense range, so no slew help is needed} 2060 9440 0 0 0.25 0.25 {}
+T {150 kohm between the sources, linear over about 0.9 V of error, so no slew help is needed} 2060 9440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 9780 0 0 {name=b_load
-L=3
-W=32
-nf=4
+L=6
+W=16
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1006,11 +1006,11 @@ N -20 9780 -40 9780 {lab=b_mirror}
 C {devices/lab_pin.sym} -40 9780 0 0 {name=l257 lab=b_mirror}
 N 20 9780 80 9780 {lab=vdd}
 C {devices/lab_pin.sym} 80 9780 0 1 {name=l258 lab=vdd}
-T {four fingers at L = 3 um, low gm/I against offset} -40 9860 0 0 0.25 0.25 {}
+T {W/L 2.7 at L = 6 um, low gm/I against offset} -40 9860 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 9780 0 0 {name=b_out
-L=3
-W=32
-nf=4
+L=6
+W=16
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1030,12 +1030,12 @@ C {devices/lab_pin.sym} 380 9780 0 0 {name=l261 lab=b_mirror}
 N 440 9780 500 9780 {lab=vdd}
 C {devices/lab_pin.sym} 500 9780 0 1 {name=l262 lab=vdd}
 T {matched to b_load} 380 9860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 9780 0 0 {name=b_comp model=cap_mim_m3_1 W=122.47 L=122.47 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 9780 0 0 {name=b_comp model=cap_mim_m3_1 W=112 L=112 MF=1 spiceprefix=X}
 N 840 9750 840 9730 {lab=b_zero}
 C {devices/lab_pin.sym} 840 9730 0 1 {name=l263 lab=b_zero}
 N 840 9810 840 9830 {lab=vss}
 C {devices/lab_pin.sym} 840 9830 0 1 {name=l264 lab=vss}
-T {30 pF, dominant pole of loop b} 800 9860 0 0 0.25 0.25 {}
+T {25 pF, dominant pole of loop b} 800 9860 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1260 9780 0 0 {name=b_zero_res
 L=23
 model=res_high_po_0p35
