@@ -96,18 +96,21 @@ point). Transconductance then stays between 35.4 and 40.0 mS over the five
 corners.
 
 Each output loop senses its stage output through the 50 kohm sense resistor
-and a filter capacitor, compares it with ``vset`` (vdd/2 from a res_high_po
-divider) in a degenerated NMOS pair in weak inversion, and sets the PMOS
-diode current behind ``pb_a`` or ``pb_b``. The diode is one finger of the
-unit's PMOS with its cascode on ``vcasp``, so it works at the stage's own
-V_SD. About half the diode current comes from a fixed sink and half from the
-trim sink that the amplifier drives, which covers the mismatch between the
-diode and the stage. 30 pF with a zero resistor near 250 kHz makes the
-amplifier's pole dominant. Two slew boosts, each with a dead zone, speed the
-loop while the sense node is below 0.42 vdd or above 0.58 vdd, and carry no
-current near ``vset``. A floor keeps the amplifier output off 0 V. ``vcasn`` and ``vcasp`` come from replicas
-of the NMOS and PMOS cascodes at the stage's current density over a
-res_high_po drop, so they follow the stack's own V_GS and body effect.
+and a 0.8 pF filter capacitor, compares it with ``vset`` (vdd/2 from a
+res_high_po divider) in a degenerated NMOS pair, and sets the PMOS diode
+current behind ``pb_a`` or ``pb_b``. The diode is one finger of the unit's
+PMOS with its cascode on ``vcasp``, so it works at the stage's own V_SD.
+About half the diode current comes from a fixed sink and half from the trim
+sink that the amplifier drives, which covers the mismatch between the diode
+and the stage. The pair has 5.9 uA in each tail and 150 kohm between its
+sources, so it stays linear over about 0.9 V of error and needs no slew
+help. A capacitor (18 pF for loop a, 25 pF for loop b) in series with
+21 kohm makes the amplifier's pole dominant and puts a zero near 410 and
+300 kHz. A floor keeps the
+amplifier output off 0 V. The loops and their large-signal settling are in
+``doc/stability.rst``. ``vcasn`` and ``vcasp`` come from replicas of the NMOS
+and PMOS cascodes at the stage's current density over a res_high_po drop, so
+they follow the stack's own V_GS and body effect.
 
 Every feedback loop of the bias has a Tian probe, a 0 V source in one wire
 of the loop with a 0 A current source beside it. Both are wires in every

@@ -323,3 +323,44 @@ to 768 MHz of 32 windows and read 2.45 dB at tt against 2.34 dB from
 sigma. The average now covers every bin from 600 to 960 MHz, each divided by
 the model's own |g1 H(f)|^2, and reads 2.36 dB.
 
+
+Output loops in limit cycles at 1.98 V
+--------------------------------------
+
+The ``function`` bench at every process with each end of the supply and
+temperature ranges found four cases, all at 1.98 V, in which the output
+loops never settled. At tt and 110 C the held start left ``ip`` swinging
+from 0.60 to 1.39 V at about 2 MHz for the whole 20 us window
+(``signoff sim signoff/lna.toml function --corner tt --at vdd=1.98 --at
+temp=110``), and a supply step from 1.62 to 1.98 V at ``ss_cold`` left
+``in`` swinging from 0.39 to 1.50 V. The loops' small-signal margins read
+over 50 degrees in those cases.
+
+The slew boosts caused it. Each boost was off within its dead zone and
+steered a large current once the sense node crossed vhigh or vlow, so it
+acted as a relay with a threshold. The sense filter, the gate feed and the
+stage's output pole delay its effect by a fraction of a microsecond, and a
+relay behind such a delay oscillates at the frequency where that delay
+turns the phase by 180 degrees, whatever the small-signal margin says. At
+1.98 V the thresholds lie 0.32 V from vset, so each swing overshot past the
+other threshold.
+
+We removed the boosts and the two divider taps. Each amplifier is now a
+degenerated pair that stays linear over about 0.9 V of error and saturates
+beyond it, with no threshold and no dead zone, and its capacitor is smaller
+(18 pF for loop a, 25 pF for loop b), so the linear loop alone is fast
+enough (start-up attempts 7 to 9, ``doc/stability.rst``).
+
+Level error from the amplifier's linear range
+---------------------------------------------
+
+The first linear amplifier had 18.8 uA tails and 220 kohm of degeneration,
+linear over about 4 V. Over ten mismatch samples at tt (``signoff sim
+signoff/lna.toml dc --corner tt --samples 10``) the level of ``ip`` or
+``in`` reached 62.9 mV from vset (sigma 18.2 mV) against the 50 mV row,
+where the amplifier with boosts had reached 24 mV. A mismatch between the
+two tail currents must flow through the degeneration resistor, so the input
+offset is about half the relative tail mismatch times the linear range.
+The range only needs to cover the largest error, so the tails are now
+5.9 uA at L = 2 um (twice the gate area for the current) with 150 kohm, the
+loads 16 um at L = 6 um, and the same run reaches 31.3 mV (sigma 7.0 mV).

@@ -721,7 +721,7 @@ N 840 6650 840 6630 {lab=a_zero}
 C {devices/lab_pin.sym} 840 6630 0 1 {name=l142 lab=a_zero}
 N 840 6710 840 6730 {lab=vss}
 C {devices/lab_pin.sym} 840 6730 0 1 {name=l143 lab=vss}
-T {18 pF, dominant pole of loop a, faster than loop b, whose gate feed adds a pole near 0.7 MHz} 800 6760 0 0 0.25 0.25 {}
+T {18 pF, dominant pole of loop a, faster than loop b, whose gate feed adds a pole near 0.6 MHz} 800 6760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1260 6680 0 0 {name=a_zero_res
 L=23
 model=res_high_po_0p35
@@ -733,7 +733,7 @@ N 1260 6710 1260 6730 {lab=a_zero}
 C {devices/lab_pin.sym} 1260 6730 0 1 {name=l145 lab=a_zero}
 N 1240 6680 1220 6680 {lab=vss}
 C {devices/lab_pin.sym} 1220 6680 0 0 {name=l146 lab=vss}
-T {23 um, zero near 250 kHz for phase margin} 1220 6760 0 0 0.25 0.25 {}
+T {23 um, 21 kohm, zero near 0.3 to 0.4 MHz for phase margin} 1220 6760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 6680 0 0 {name=a_floor
 L=4
 W=1
@@ -1047,7 +1047,7 @@ N 1260 9810 1260 9830 {lab=b_zero}
 C {devices/lab_pin.sym} 1260 9830 0 1 {name=l266 lab=b_zero}
 N 1240 9780 1220 9780 {lab=vss}
 C {devices/lab_pin.sym} 1220 9780 0 0 {name=l267 lab=vss}
-T {23 um, zero near 250 kHz for phase margin} 1220 9860 0 0 0.25 0.25 {}
+T {23 um, 21 kohm, zero near 0.3 to 0.4 MHz for phase margin} 1220 9860 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 9780 0 0 {name=b_floor
 L=4
 W=1

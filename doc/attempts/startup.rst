@@ -152,3 +152,65 @@ The slowest part left is the linear tail of loop b at
 fast_high_passives. The rising boost lets go about 110 mV below vset at
 1.98 V, and from there the loop closes at about 160 kHz of unity gain, so
 `in` ends the window 2.6 mV below its dc level.
+
+Attempt 7: no slew boosts, a linear amplifier
+---------------------------------------------
+
+At 1.98 V the held start never settled at tt and fs at 110 C and at ss at
+both temperatures, because the loops fell into limit cycles of up to 1.1 V
+(see the design failures). The boosts were the cause, so they had to go,
+and the amplifier alone had to be fast enough.
+
+What changed from attempt 6: both boosts of each loop and the vhigh and vlow
+taps are gone. Each amplifier's tails are four times wider (9.4 uA each
+side) and its input pair 32 um at L = 2 um, so the degenerated pair stays
+linear over about 1.3 V of error instead of 0.35 V.
+
+Figures, a scratch copy of the function bench (held start with the same
+initial conditions, and a 10 us ramp with a 30 us window, settled as
+``startup_us`` defines it) on the drawn core at every process corner with
+vdd 1.62 and 1.98 V and -30 and 110 C, 48 runs: every run settled, with no
+cycle left. The slowest held start took 8.65 us (``ff_hot_high_passives``,
+1.62 V, -30 C) and the slowest ramp 6.09 us. The ``loops`` bench at
+``ss_cold`` and 1.62 V read only 45.4 degrees for loop b, because the wider
+input gate had lowered the pole of the sense node.
+
+Attempt 8: smaller sense node, loop a on 22 pF
+----------------------------------------------
+
+What changed from attempt 7: tails 18.8 uA, input pair 32 um at L = 1 um,
+220 kohm of degeneration, 0.8 pF sense filter, loads four times wider, and
+loop a's capacitor 22 pF. Loop b keeps 30 pF, because its gate feed adds a
+pole near 0.6 MHz that loop a does not have.
+
+Figures, the same scratch runs at the slowest cases: 7.12 us for the held
+start at ``ff_hot_high_passives``, 1.98 V, -30 C (8.62 us with 30 pF on
+both loops). Loop b kept 55.0 degrees at ``ss_cold``. The level of ``ip``
+and ``in`` over ten mismatch samples at tt
+(``signoff sim signoff/lna.toml dc --corner tt --samples 10``) reached
+62.9 mV against the 50 mV row, so this version was dropped (design
+failures, "Level error from the amplifier's linear range").
+
+Attempt 9: 5.9 uA tails at L = 2 um, 18 and 25 pF
+-------------------------------------------------
+
+What changed from attempt 8: tails 50 um at L = 2 um (5.9 uA), loads 16 um
+at L = 6 um, 150 kohm of degeneration (linear over about 0.9 V of error),
+and 18 pF on loop a and 25 pF on loop b.
+
+Figures:
+
+- The 48 scratch runs: every run settled. The slowest held start took
+  7.02 us (``ff_hot_high_passives``, 1.62 V, -30 C) and the slowest ramp
+  5.19 us (``ff_hot_high_passives``, 1.98 V, 110 C).
+- ``signoff sim signoff/lna.toml supply_step --corner C`` at the six
+  corners: 2.23 to 4.82 us, slowest at ``ff_hot_high_passives``.
+- ``signoff sim signoff/lna.toml loops --corner C --at vdd=1.62,1.98``:
+  loop a at least 56.5 degrees and loop b at least 56.2 degrees, both at
+  ``ss_cold``, the inverter loop at least 103.2 degrees.
+- ``signoff sim signoff/lna.toml dc --corner tt --samples 10``: the level
+  error reached 31.3 mV over the samples, and 25.2 mV without mismatch at
+  ``ff_hot`` with 1.62 V.
+
+The sign-off figures of this version are in the results table of the
+README.
