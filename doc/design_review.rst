@@ -276,7 +276,67 @@ revised plan. No requirement was eased.
        output pole near 1 MHz inside the loop's band.
      - minor
      - The error amplifier's pole is dominant. The loops cross over between
-       0.16 and 0.75 MHz, faster than the plan's 0.25 MHz for the sake of
+       0.22 and 1.27 MHz, faster than the plan's 0.25 MHz for the sake of
        start-up, and their margins, measured with the output pole in the
-       loop, are at least 56.6 degrees.
-     - ``loop_a_pm``, ``loop_b_pm``
+       loop, are at least 56.2 degrees at both supply ends.
+     - ``loop_a_pm``, ``loop_b_pm``, ``loop_a_pm_supply``,
+       ``loop_b_pm_supply``
+
+Review of the drawn core and the model
+--------------------------------------
+
+The drawn core, its extraction, the bias loops and the model were read and
+simulated once more, with large-signal runs of the loops at the ends of the
+supply and temperature ranges. The cases below are those taken up so far.
+R5-2, R5-3 and R5-6 (the match margin, the coupling capacitor type and
+gmA's centroid) wait for the next change of the core's layout, and R5-7 to
+R5-9 (the model's third-order fit, its planted fault and its use at chip
+level) for the next change of the model. The open ones stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R5-1
+     - The output loops hold limit cycles of up to 1.1 V at 1.98 V: the
+       held start at tt and 110 C, fs and 110 C and ss at both
+       temperatures, and a supply step from 1.62 to 1.98 V at ``ss_cold``.
+       Their small-signal margins read over 50 degrees there.
+     - serious
+     - The switched slew boosts are gone. Each amplifier is linear over
+       about 0.9 V of error and saturates beyond it, with no threshold or
+       dead zone, and the loops are not conditionally stable
+       (``doc/stability.rst``).
+     - ``startup_range``, ``startup_held_range``, ``supply_step_settle``,
+       ``loop_a_pm_supply``, ``loop_b_pm_supply``, ``loop_inv_pm_supply``
+   * - R5-4
+     - The pending reason of the IIP2 rows names the kit's charge partition,
+       which runs with xpart 0.5 or 1 or capmod 0 or 1 do not bear out, and
+       the rows read "not measured".
+     - serious
+     - The reason names the step of about 309 fF in the switch model's
+       terminal capacitance at V_DS = 0. The ``iip2`` bench prints the
+       specification's reading with its slopes in every run, and one attempt
+       at more switch overdrive through a lower TIA common mode is recorded.
+     - ``iip2``, ``iip2_mismatch``; IIP2 attempt 6
+   * - R5-5
+     - After a 1 us, 0 dBm burst at 699 MHz the outputs move by up to 0.66 V
+       and ring for about 3 us.
+     - minor
+     - As R5-1.
+     - ``burst_settle`` at both supply ends
+   * - R5-10
+     - The design notes gave 14.43 mW and a worst gm of 35.4 mS against the
+       sign-off run's 14.66 mW and 34.02 mS, and called the ``startup``
+       figure a time to settled supply current while it is the slower of the
+       ramped and the held start.
+     - minor
+     - The design notes take their figures from the named sign-off run and
+       say what ``startup_us`` holds.
+     - ``doc/design.rst``
