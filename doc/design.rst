@@ -102,8 +102,8 @@ current behind ``pb_a`` or ``pb_b``. The diode is one finger of the unit's
 PMOS with its cascode on ``vcasp``, so it works at the stage's own V_SD.
 About half the diode current comes from a fixed sink and half from the trim
 sink that the amplifier drives, which covers the mismatch between the diode
-and the stage. The pair has 5.9 uA in each tail and 150 kohm between its
-sources, so it stays linear over about 0.9 V of error and needs no slew
+and the stage. The pair has 9.1 uA in each tail and 150 kohm between its
+sources, so it stays linear over about 1.3 V of error and needs no slew
 help. A capacitor (18 pF for loop a, 25 pF for loop b) in series with
 21 kohm makes the amplifier's pole dominant and puts a zero near 410 and
 300 kHz. A floor keeps the

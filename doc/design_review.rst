@@ -310,7 +310,7 @@ level) for the next change of the model. The open ones stand in
        Their small-signal margins read over 50 degrees there.
      - serious
      - The switched slew boosts are gone. Each amplifier is linear over
-       about 0.9 V of error and saturates beyond it, with no threshold or
+       about 1.3 V of error and saturates beyond it, with no threshold or
        dead zone, and the loops are not conditionally stable
        (``doc/stability.rst``).
      - ``startup_range``, ``startup_held_range``, ``supply_step_settle``,

@@ -346,7 +346,7 @@ turns the phase by 180 degrees, whatever the small-signal margin says. At
 other threshold.
 
 We removed the boosts and the two divider taps. Each amplifier is now a
-degenerated pair that stays linear over about 0.9 V of error and saturates
+degenerated pair that stays linear over about 1.3 V of error and saturates
 beyond it, with no threshold and no dead zone, and its capacitor is smaller
 (18 pF for loop a, 25 pF for loop b), so the linear loop alone is fast
 enough (start-up attempts 7 to 9, ``doc/stability.rst``).
@@ -362,5 +362,5 @@ where the amplifier with boosts had reached 24 mV. A mismatch between the
 two tail currents must flow through the degeneration resistor, so the input
 offset is about half the relative tail mismatch times the linear range.
 The range only needs to cover the largest error, so the tails are now
-5.9 uA at L = 2 um (twice the gate area for the current) with 150 kohm, the
-loads 16 um at L = 6 um, and the same run reaches 31.3 mV (sigma 7.0 mV).
+9.1 uA at L = 2 um with 150 kohm (about 1.3 V), the loads 16 um at
+L = 6 um, and the same run reaches 31.3 mV (sigma 7.0 mV).

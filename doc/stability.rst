@@ -175,9 +175,9 @@ loops had slew boosts that switched on past thresholds at 0.42 and
 at 1.98 V (design failures, "Output loops in limit cycles at 1.98 V").
 
 The loops now hold no element with a threshold or a dead zone. Each
-amplifier is one NMOS pair with 5.9 uA in each tail and 150 kohm between the
+amplifier is one NMOS pair with 9.1 uA in each tail and 150 kohm between the
 sources, so its output current follows the error in proportion up to about
-0.9 V and then saturates at the tail current. The other nonlinearities
+1.3 V and then saturates at the tail current. The other nonlinearities
 in the loop are the stage leaving saturation when ``ip`` or ``in`` nears a
 rail, the trim sink turning off and the floor on the amplifier output. Each
 of them can only lower the gain around the loop below its small-signal value,

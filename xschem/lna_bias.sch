@@ -588,7 +588,7 @@ N 400 6260 380 6260 {lab=ngate}
 C {devices/lab_pin.sym} 380 6260 0 0 {name=l117 lab=ngate}
 N 440 6260 500 6260 {lab=vss}
 C {devices/lab_pin.sym} 500 6260 0 1 {name=l118 lab=vss}
-T {5.9 uA each side, L = 2 um for matching, sources split for the degeneration} 380 6340 0 0 0.25 0.25 {}
+T {9.1 uA each side, L = 2 um for matching, sources split for the degeneration} 380 6340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 6260 0 0 {name=a_tail_sense
 L=2
 W=50
@@ -669,7 +669,7 @@ N 2100 6290 2100 6310 {lab=a_src_sense}
 C {devices/lab_pin.sym} 2100 6310 0 1 {name=l132 lab=a_src_sense}
 N 2080 6260 2060 6260 {lab=vss}
 C {devices/lab_pin.sym} 2060 6260 0 0 {name=l133 lab=vss}
-T {150 kohm between the sources, linear over about 0.9 V of error, so no slew help is needed} 2060 6340 0 0 0.25 0.25 {}
+T {150 kohm between the sources, linear over about 1.3 V of error, so no slew help is needed} 2060 6340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 6680 0 0 {name=a_load
 L=6
 W=16
@@ -902,7 +902,7 @@ N 400 9360 380 9360 {lab=ngate}
 C {devices/lab_pin.sym} 380 9360 0 0 {name=l238 lab=ngate}
 N 440 9360 500 9360 {lab=vss}
 C {devices/lab_pin.sym} 500 9360 0 1 {name=l239 lab=vss}
-T {5.9 uA each side, L = 2 um for matching, sources split for the degeneration} 380 9440 0 0 0.25 0.25 {}
+T {9.1 uA each side, L = 2 um for matching, sources split for the degeneration} 380 9440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 9360 0 0 {name=b_tail_sense
 L=2
 W=50
@@ -983,7 +983,7 @@ N 2100 9390 2100 9410 {lab=b_src_sense}
 C {devices/lab_pin.sym} 2100 9410 0 1 {name=l253 lab=b_src_sense}
 N 2080 9360 2060 9360 {lab=vss}
 C {devices/lab_pin.sym} 2060 9360 0 0 {name=l254 lab=vss}
-T {150 kohm between the sources, linear over about 0.9 V of error, so no slew help is needed} 2060 9440 0 0 0.25 0.25 {}
+T {150 kohm between the sources, linear over about 1.3 V of error, so no slew help is needed} 2060 9440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 9780 0 0 {name=b_load
 L=6
 W=16

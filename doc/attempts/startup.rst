@@ -191,11 +191,11 @@ and ``in`` over ten mismatch samples at tt
 62.9 mV against the 50 mV row, so this version was dropped (design
 failures, "Level error from the amplifier's linear range").
 
-Attempt 9: 5.9 uA tails at L = 2 um, 18 and 25 pF
+Attempt 9: 9.1 uA tails at L = 2 um, 18 and 25 pF
 -------------------------------------------------
 
-What changed from attempt 8: tails 50 um at L = 2 um (5.9 uA), loads 16 um
-at L = 6 um, 150 kohm of degeneration (linear over about 0.9 V of error),
+What changed from attempt 8: tails 50 um at L = 2 um (9.1 uA), loads 16 um
+at L = 6 um, 150 kohm of degeneration (linear over about 1.3 V of error),
 and 18 pF on loop a and 25 pF on loop b.
 
 Figures:
