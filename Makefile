@@ -118,7 +118,7 @@ PAD_CAPACITANCE := 0,0.025p,0.05p,0.075p,0.1p,0.125p,0.15p,0.2p,0.5p,1p,2p
 .PHONY: iip2-diag two-tone crossings extraction-compare stability-check pad-allowance model-records
 
 iip2-diag: views
-	$(RUN_DIAGNOSTICS) --benches iip2_window iip2_diag_window --corners $(SIGNOFF_CORNERS) --by-corner --strict \
+	$(RUN_DIAGNOSTICS) --benches iip2 iip2_diag_window --corners $(SIGNOFF_CORNERS) --by-corner --strict \
 		--title "IIP2 with the switch V_DS at zero and held off zero" --out $(DIAGNOSTICS_DIR)/iip2_diag.md
 
 two-tone: views

@@ -154,7 +154,7 @@ def read_run(runs, configuration_path):
     folders = bench_folders(runs, corners)
     curves = {corner: corner_curves(folders, corner) for corner in corners}
     kink_tones = iip2.read_tones(folders["iip2", TYPICAL])
-    kink = {"hd2": hd2_points(kink_tones), "figures": iip2.window(kink_tones, refuse=False)}
+    kink = {"hd2": hd2_points(kink_tones), "figures": iip2.reading(kink_tones)}
     return curves, kink, limits(rows)
 
 

@@ -75,11 +75,15 @@ def hd2_slope_db(smaller, larger):
     return 20 * math.log10(abs(second_b) / abs(second_a)) * 6.0 / step_db
 
 
-def window(tones, refuse=True):
-    """Intercept from the lower two of three tones, refused unless HD2 rises as a square law.
+def rises_as_square(slopes):
+    return all(abs(slope - SQUARE_LAW_DB) <= SQUARE_LAW_TOLERANCE_DB for slope in slopes)
 
-    With refuse off, as the diagnostic benches run it, the figures are printed anyway together
-    with square_law, 1 where the sign-off bench would accept them and 0 where it would not.
+
+def reading(tones):
+    """Intercept from the lower two of three tones, with the HD2 slopes and g4's shift beside it.
+
+    square_law is 1 where both slopes lie within 12 +/- 1 dB per 6 dB and g4 moves the middle
+    tone's second harmonic by at most 1 dB, and 0 elsewhere.
     """
     if len(tones) != 3:
         raise MeasureError(f"{len(tones)} tones, three needed")
@@ -89,26 +93,28 @@ def window(tones, refuse=True):
     fits = [fit(pair) for pair in pairs]
     g1, g2, _, g4 = fits[0]
     shift = higher_order_shift_db(g2, g4, abs(tones[1][0]))
-    intercept = 10 * math.log10((abs(g1) / abs(g2)) ** 2 / (8 * SOURCE_OHM) / 1e-3)
+    return {
+        "iip2_dbm": 10 * math.log10((abs(g1) / abs(g2)) ** 2 / (8 * SOURCE_OHM) / 1e-3),
+        "hd2_slope_low_db": slopes[0],
+        "hd2_slope_high_db": slopes[1],
+        "g4_shift_db": shift,
+        "g2_low_ma_v2": 1e3 * abs(fits[0][1]),
+        "g2_high_ma_v2": 1e3 * abs(fits[1][1]),
+        "square_law": float(rises_as_square(slopes) and abs(shift) <= HIGHER_ORDER_LIMIT_DB),
+    }
 
-    square_law = all(abs(slope - SQUARE_LAW_DB) <= SQUARE_LAW_TOLERANCE_DB for slope in slopes)
-    if refuse and not square_law:
+
+def window(tones):
+    """The reading, refused unless HD2 rises as a square law and g4 stays small."""
+    figures = reading(tones)
+    slopes = [figures["hd2_slope_low_db"], figures["hd2_slope_high_db"]]
+    if not rises_as_square(slopes):
         shown = ", ".join(f"{slope:.2f}" for slope in slopes)
         raise MeasureError(f"HD2 rises {shown} dB per 6 dB, not {SQUARE_LAW_DB:g} +/- "
                            f"{SQUARE_LAW_TOLERANCE_DB:g}, so the tones are outside the square-law window")
-    if refuse and abs(shift) > HIGHER_ORDER_LIMIT_DB:
-        raise MeasureError(f"g4 moves the larger tone's second harmonic by {shift:.2f} dB, so the tones are too large")
-
-    figures = {
-        "iip2_dbm": intercept,
-        "hd2_slope_low_db": slopes[0],
-        "hd2_slope_high_db": slopes[1],
-        "g2_low_ma_v2": 1e3 * abs(fits[0][1]),
-        "g2_high_ma_v2": 1e3 * abs(fits[1][1]),
-    }
-    if not refuse:
-        figures["g4_shift_db"] = shift
-        figures["square_law"] = float(square_law and abs(shift) <= HIGHER_ORDER_LIMIT_DB)
+    if abs(figures["g4_shift_db"]) > HIGHER_ORDER_LIMIT_DB:
+        raise MeasureError(f"g4 moves the larger tone's second harmonic by {figures['g4_shift_db']:.2f} dB, "
+                           "so the tones are too large")
     return figures
 
 
@@ -122,13 +128,19 @@ def read_tones(directory, levels=LEVELS_DBM):
     return tones
 
 
-def figures(directory):
+def window_figures(directory):
     return window(read_tones(directory))
 
 
-def diagnostic_figures(directory):
-    return window(read_tones(directory), refuse=False)
+def reading_figures(directory):
+    return reading(read_tones(directory))
 
+
+# The specification's rows print their reading at every corner, so that a run outside the square-law
+# window is measured and unmet. The rows of the switch-DC copy are refused outside it.
+CHOICES = {"--reading": reading_figures, "--window": window_figures}
 
 if __name__ == "__main__":
-    main(diagnostic_figures if sys.argv[1:] == ["--diagnostic"] else figures)
+    if len(sys.argv) != 2 or sys.argv[1] not in CHOICES:
+        sys.exit(f"usage: python3 -m measure.iip2 {{{' | '.join(CHOICES)}}}")
+    main(CHOICES[sys.argv[1]])

@@ -91,3 +91,19 @@ def test_iip2_diagnostic_feeds_the_drawn_switches():
 
 def test_blocker_bench_holds_the_switches_as_the_iip2_diagnostic_does():
     assert section("benches/model_blocker.sp", "SWITCH DC") == section("benches/iip2_diag.sp", "SWITCH DC")
+
+
+@pytest.mark.parametrize("bench", ["iip2", "ac"])
+def test_tia_copies_follow_their_benches(bench):
+    """The copies differ in their title, the TIA source and the switch operating point alone."""
+    copy = (ROOT / "benches" / f"{bench}_tia.sp").read_text().splitlines()
+    product = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    if "* SWITCH OPERATING POINT" in copy:
+        start = copy.index("* SWITCH OPERATING POINT")
+        stop = next(n for n in range(start, len(copy)) if not copy[n].strip())
+        copy = copy[: start - 1] + copy[stop + 1 :]
+    source = copy.index(".param vtia = 0.6")
+    assert copy[source + 1] == "Vtia vtia 0 {vtia}"
+    copy[source : source + 2] = ["Vtia vtia 0 0.6"]
+    assert copy[0].startswith(product[0] + ", ")
+    assert copy[1:] == product[1:]
