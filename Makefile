@@ -85,7 +85,7 @@ $(MODEL_BUILD)/lna_model_tb: $(MODEL_SOURCES)
 BENCHES := ac noise dc loops stability spread function iip2 iip2_diag iip3
 .PHONY: sim test pytest signoff
 
-# Every bench runs even where one fails, since the iip2 row is refused on purpose.
+# Every bench runs even where one fails, since the iip2 row is measured and missed at every corner.
 sim: views
 	failed=""; for bench in $(BENCHES); do \
 		signoff sim signoff/lna.toml $$bench --corner tt --samples 0 || failed="$$failed $$bench"; \
