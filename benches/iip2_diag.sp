@@ -1,7 +1,7 @@
 * LNA second-order intercept with the switches carrying DC
 * A DC current runs through each switch of the drawn core from the node behind its output coupling
-* capacitor. The kit's nfet is not smooth at V_DS = 0, and this bench shows what the IIP2 bench would
-* read without that kink, and its rows stand in for that bench.
+* capacitor. The kit's nfet steps its terminal capacitance at V_DS = 0, and this bench shows what the
+* IIP2 bench would read without that step, and its rows stand in for that bench.
 .include $ROOT/netlist/lna.spice
 
 Xdut rfin outp outn vdd_ip vdd_ip vdd_ip 0 lna

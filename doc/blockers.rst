@@ -133,7 +133,7 @@ every bench. The blocker level is the deck's ``blocker_dbm``, which
   zero. A scratch copy with three times the switch DC read IIP2 within
   0.2 dB at tt (-20 and -15 dBm) and within 1.1 dB at ``ss_cold`` (-25 to
   -15 dBm), and the other figures within 0.5 dB. The IM2 below is therefore
-  the circuit's own and not the kink of the kit's switch model.
+  the circuit's own and not that of the switch model's capacitance step.
 - The window is one 3 MHz period (333 ns) after 1 us, at 64 steps a period of
   729 MHz (21.4 ps).
 - The post also prints the largest level in the six bins beside each product

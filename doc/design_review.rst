@@ -175,19 +175,23 @@ revised plan. No requirement was eased.
        replicas are gone.
      - ``dc_level``, ``dc_level_mismatch``; ``loop_a_pm``, ``loop_b_pm``
    * - R3-2
-     - The IIP2 bench measured the kit's switch model. The nfet models use
-       the 40/60 charge partition, which is not smooth at V_DS = 0, so a
-       held-on switch with no DC adds a second harmonic proportional to the
-       amplitude. The fitted g2 of i_d read 0.048, 0.015 and 0.0069 A/V^2 at
+     - The IIP2 bench measured the kit's switch model. The nfet_01v8 model
+       steps its terminal capacitance at V_DS = 0 as source and drain swap
+       roles (not the charge partition, which moves the reading by under
+       0.01 dB), so a held-on switch with no DC adds a second harmonic
+       proportional to the amplitude. The fitted g2 of i_d read 0.048, 0.015 and 0.0069 A/V^2 at
        -60/-54, -50/-44 and -40/-34 dBm, and 0.0058 at all three with the
        switch V_DS held off zero.
      - serious
      - The tone levels sit where the second harmonic rises 12 +/- 1 dB per
        6 dB, shown by a third level in every run, and a diagnostic copy with
-       the switch V_DS held off zero shows the size of the kink at each
-       corner. The product's bench never reaches that window, so the
-       diagnostic copy is signed off as rows of our own.
-     - ``iip2``, ``iip2_mismatch`` (open, 'tool:'); ``iip2_diag``,
+       the switch V_DS held off zero shows the size of the step's harmonic
+       at each corner. The product's bench never reaches that window and
+       prints its reading with the slopes beside it, so its rows are
+       measured and missed, and the diagnostic copy is signed off as rows
+       of our own. A lower TIA common mode does not open the window (IIP2
+       attempt 6).
+     - ``iip2``, ``iip2_mismatch`` (open, missed); ``iip2_diag``,
        ``iip2_diag_mismatch``; ``make iip2-diag`` and its record
    * - R3-3
      - IIP2 at the specification's two-tone levels was far below the
@@ -249,8 +253,8 @@ revised plan. No requirement was eased.
      - ``gm``, ``power``
    * - R4-2
      - Behind the output coupling capacitors the switches carry no DC at all,
-       so the switch-model kink is in every IIP2 and model run at every
-       corner.
+       so the switch model's capacitance step is in every IIP2 and model run
+       at every corner.
      - serious
      - As R3-2. The model bench fits g2 and g3 on the ``iip2_diag`` deck,
        which holds each switch off V_DS = 0 and must pass the square-law

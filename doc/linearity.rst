@@ -2,21 +2,145 @@ Second-order linearity
 ======================
 
 IIP2 is taken from g1 and g2 fitted to single 729 MHz tones at -52 and
--46 dBm, with a third tone at -40 dBm. The fit is refused unless the second
-harmonic of i_d rises 12 +/- 1 dB for each 6 dB step of the source, over
-both steps, and unless g4 moves the -46 dBm harmonic by at most 1 dB. The
-third level therefore checks every run.
+-46 dBm, with a third tone at -40 dBm. The fit measures the circuit only
+where the second harmonic of i_d rises 12 +/- 1 dB for each 6 dB step of the
+source, over both steps, and where g4 moves the -46 dBm harmonic by at most
+1 dB. The third level shows that in every run.
 
-The switch kink
----------------
+Two benches run these tones:
 
-The kit's nfet_01v8 model uses the 40/60 charge partition (xpart = 0),
-which is not smooth at V_DS = 0. Behind the output coupling capacitors each
-held-on switch carries no DC at all, so the kink adds a second harmonic
-proportional to the tone amplitude rather than its square. In the ``iip2``
-bench, which is the product as it is, the second harmonic rises only 3.9 to
-9.1 dB per 6 dB at the six corners on the drawn core (4.6 to 6.5 on the
-schematic), the signature of that kink.
+- ``iip2`` runs the product as it is and prints the specification's reading
+  in every run: ``iip2_dbm`` from the lower two tones, with
+  ``hd2_slope_low_db``, ``hd2_slope_high_db``, ``g4_shift_db`` and
+  ``square_law`` (1 inside the window, 0 outside) beside it. The ``iip2``
+  and ``iip2_mismatch`` rows are judged on that reading.
+- ``iip2_diag`` runs the same tones with each switch held off V_DS = 0 by DC
+  from the bench and gives no figure outside the window. Its rows
+  (``iip2_diag``, ``iip2_diag_mismatch``) are our own and stand in for the
+  specification's.
+
+A failed simulation, a missing or garbled trace, or a source off its level
+by more than 0.1 dB fails both.
+
+Capacitance step of the switch model
+------------------------------------
+
+Behind the output coupling capacitors each held-on switch carries no DC, so
+its V_DS sits at zero and the tone swings it through zero every period. The
+kit's nfet_01v8 model (BSIM4, capmod 2) has a step in its terminal
+capacitance there. As source and drain swap roles, the capacitance into one
+terminal of the 800 um by 0.15 um switch falls from 901 to 610 fF at tt,
+a step of 291 fF, while the DC current stays smooth. This is the
+Gummel-symmetry failure of a source-referenced BSIM4 model. The step adds a
+second harmonic proportional to the tone amplitude rather than its square,
+and its size against the signal goes as the switch's on-resistance times
+the step.
+
+The ``switch_step`` bench reads this on one switch alone, gate at vdd and
+both terminals at ``vtia``, at V_DS = +1 and -1 mV
+(``signoff sim diagnostics/lna_diag.toml switch_step --corner C --samples 0
+--at vtia=0.6,0.3 -j 2`` at commit 360d76a). At 0.6 V the step is 274 fF
+(ss_cold) to 310 fF (ff_hot), and 0.3 V moves it by at most 8.4 fF.
+
+It is not the charge partition. We copied the tt run folder of the ``iip2``
+bench (``signoff sim signoff/lna.toml iip2 --corner tt --samples 0`` at
+commit 33eeb08), gave the two switches a private copy of the kit's nfet_01v8
+subcircuit with xpart or capmod changed in all 48 bins, and ran the copies
+with ngspice and the run's ``.spiceinit``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch model
+     - Reading, dBm
+     - HD2 slopes, dB per 6 dB
+   * - as in the kit (xpart 0, capmod 2)
+     - +3.19
+     - 5.34, 4.64
+   * - xpart 0.5
+     - +3.19
+     - 5.35, 4.64
+   * - xpart 1
+     - +3.20
+     - 5.34, 4.62
+   * - capmod 1
+     - +3.37
+     - 5.37, 4.71
+   * - capmod 0
+     - +5.08
+     - 5.25, 4.41
+
+The charge partition moves the reading by less than 0.01 dB. The older
+capacitance models move it by 0.2 and 1.9 dB and leave the slopes near
+5 dB per 6 dB, so they carry a step too. With xpart changed in every
+nfet_01v8 of the circuit instead, the reading was +3.18 dBm (xpart 0.5) and
++3.25 dBm (xpart 1).
+
+Sign-off readings
+-----------------
+
+``signoff sim signoff/lna.toml iip2 --corner C --samples 0`` and the same for
+``iip2_diag``, two corners a command with ``-j 2``, at commit 33eeb08 on the
+drawn core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``iip2``: reading, dBm
+     - ``iip2``: HD2 slopes, dB per 6 dB
+     - ``iip2``: g4 shift, dB
+     - ``iip2_diag``: IIP2, dBm
+     - ``iip2_diag``: HD2 slopes
+   * - tt
+     - +3.19
+     - 5.34, 4.64
+     - -8.09
+     - +28.6
+     - 12.03, 11.76
+   * - ss_cold
+     - -3.85
+     - 6.28, 6.69
+     - -7.02
+     - +17.3
+     - 12.06, 12.21
+   * - ff_hot
+     - +3.77
+     - 5.90, 5.86
+     - -7.45
+     - +34.6
+     - 11.97, 11.95
+   * - sf_hot
+     - -2.58
+     - 5.97, 5.95
+     - -7.38
+     - +34.3
+     - 12.25, 12.12
+   * - fs_cold
+     - +8.52
+     - 4.96, 3.89
+     - -8.53
+     - +29.2
+     - 12.02, 11.52
+   * - ff_hot_high_passives
+     - +0.14
+     - 8.14, 9.12
+     - -4.85
+     - +11.9
+     - 11.97, 11.93
+
+Every ``iip2`` run lies outside the window, so the ``iip2`` row is measured
+and missed at every corner. The g2 that it fits at tt (40.8 mA/V^2) is 19
+times the circuit's own (2.16 mA/V^2 in ``iip2_diag``), so at -52 and
+-46 dBm the step's harmonic lies about 25 dB above the circuit's. The
+negative g4 shift is the step too, because a harmonic that grows as the
+amplitude reads as a falling HD2/V^2 in the fit.
+
+Over six mismatch samples at each of tt, sf_hot and fs_cold
+(``signoff sim signoff/lna.toml iip2 --corner tt,sf_hot,fs_cold --samples 6
+-j 2`` at commit 33eeb08) the ``iip2_mismatch`` reading runs from -4.90 dBm
+(sf_hot, sample 2) to +8.36 dBm, with slopes of 2.8 to 6.5 dB per 6 dB and
+no sample in the window.
 
 Higher levels do not open a window. On the schematic, copies of the
 ``iip2`` deck from ``signoff sim`` at each corner, with the run's
@@ -45,56 +169,25 @@ Higher levels do not open a window. On the schematic, copies of the
      - 9.3, 19.0
      - 21.3, 12.9
 
-Where the kink and the circuit's own term are of one size they partly
+Where the step's harmonic and the circuit's own are of one size they partly
 cancel and the slope runs above 12 dB, and higher up g4 takes over. No set of
-levels is both above the kink and below the circuit's higher-order terms at
+levels is both above the step and below the circuit's higher-order terms at
 every corner, so the ``iip2`` and ``iip2_mismatch`` rows stay open with a
-reason that names the charge partition.
+reason that names the capacitance step. A lower TIA common mode lowers the
+switches' on-resistance and raises the reading, but opens no window either
+(IIP2 attempt 6).
 
-The ``iip2_diag`` bench stands in for them as a row of our own. It runs the
-drawn core with the same tones and load, and holds each switch off V_DS = 0
-with about 1.7 mA of DC fed by bench mirrors into the switch sources
-(``xsw_swp`` and ``xsw_swn``, which the layout labels) and taken back at the
-TIA side. Every one of its runs meets the square-law check, and the two
-fitted g2 agree within a few percent, so it measures the circuit.
+Switches held off V_DS = 0
+--------------------------
 
-``make iip2-diag`` runs both decks at the five corners on the drawn core
-(``iip2_window`` is the ``iip2`` deck with its figures printed where the row
-refuses them):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - ``iip2``: HD2 slopes, dB per 6 dB
-     - ``iip2``: reading, dBm
-     - ``iip2_diag``: HD2 slopes
-     - ``iip2_diag``: IIP2, dBm
-   * - tt
-     - 5.35, 4.64
-     - +3.2
-     - 12.03, 11.76
-     - +28.6
-   * - ss_cold
-     - 6.28, 6.69
-     - -3.8
-     - 12.06, 12.21
-     - +17.3
-   * - ff_hot
-     - 5.90, 5.86
-     - +3.8
-     - 11.97, 11.95
-     - +34.6
-   * - sf_hot
-     - 5.97, 5.95
-     - -2.6
-     - 12.24, 12.12
-     - +34.3
-   * - fs_cold
-     - 4.96, 3.90
-     - +8.5
-     - 12.02, 11.52
-     - +29.2
+The ``iip2_diag`` bench runs the drawn core with the same tones and load,
+and holds each switch off V_DS = 0 with about 1.7 mA of DC fed by bench
+mirrors into the switch sources (``xsw_swp`` and ``xsw_swn``, which the
+layout labels) and taken back at the TIA side. Every one of its runs meets
+the square-law check, and the two fitted g2 agree within a few percent, so
+it measures the circuit. ``make iip2-diag`` runs ``iip2`` and this deck
+(``iip2_diag_window``, with its reading printed outside the window too) at
+the five corners of the specification.
 
 On the schematic the same decks read +28.0, +23.2, +29.2, +32.4 and
 +29.9 dBm. The drawn core first read less (+9.2 dBm at
@@ -102,12 +195,12 @@ On the schematic the same decks read +28.0, +23.2, +29.2, +32.4 and
 moved its g2 null; gmA's coupling capacitor was widened for it (IIP2 attempt
 5). ``ss_cold`` is the lowest of the five corners now.
 
-Over six mismatch samples (``signoff sim signoff/lna.toml iip2_diag
---corner C --samples 6``) on the drawn core the ``iip2_diag`` figure ranges
-from +23.4 to +37.2 dBm at tt, +24.7 to +31.1 dBm at ``sf_hot`` and +24.7 to
-+37.2 dBm at ``fs_cold``, every run inside the square-law window. The
-schematic had two ``sf_hot`` samples on the gm2 null, which the window
-refused (IIP2 attempt 4).
+Over six mismatch samples (``signoff sim signoff/lna.toml iip2_diag --corner
+tt,sf_hot,fs_cold --samples 6 -j 2`` at commit 33eeb08) on the drawn core the
+``iip2_diag`` figure ranges from +23.4 to +37.2 dBm at tt, +24.7 to
++31.1 dBm at ``sf_hot`` and +24.7 to +37.2 dBm at ``fs_cold``, every run
+inside the square-law window. The schematic had two ``sf_hot`` samples on
+the gm2 null, which the window refused (IIP2 attempt 4).
 
 Scratch decks copied out of a run must keep the run's ``.spiceinit``: without
 the kit's ``ngbehavior=hsa`` the same ``iip2_diag`` deck read +12.5 dBm at

@@ -57,9 +57,10 @@ extraction is in every fit:
   -40 dBm, which must pass that bench's own square-law window. g2 comes from
   the lower two tones, g3 from the compression of the fundamental between
   the lowest and the highest. We fit on the deck that holds each switch off
-  V_DS = 0, because through switches with no DC the kit's charge-partition
-  kink sets the second harmonic (``doc/linearity.rst``), and the model must
-  carry the circuit's g2, not the kink's.
+  V_DS = 0, because through switches with no DC the step in the switch
+  model's terminal capacitance at V_DS = 0 sets the second harmonic
+  (``doc/linearity.rst``), and the model must carry the circuit's g2, not
+  the step's.
 - The real model takes |g2| and |g3| with the sign of their real part
   against g1, so g3 < 0 means compression.
 

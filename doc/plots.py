@@ -153,13 +153,13 @@ def read_run(runs, configuration_path):
     corners, rows = configuration(configuration_path)
     folders = bench_folders(runs, corners)
     curves = {corner: corner_curves(folders, corner) for corner in corners}
-    kink_tones = iip2.read_tones(folders["iip2", TYPICAL])
-    kink = {"hd2": hd2_points(kink_tones), "figures": iip2.reading(kink_tones)}
-    return curves, kink, limits(rows)
+    product_tones = iip2.read_tones(folders["iip2", TYPICAL])
+    product = {"hd2": hd2_points(product_tones), "figures": iip2.reading(product_tones)}
+    return curves, product, limits(rows)
 
 
 # DRAWING
-def draw(curves, kink, limit, out):
+def draw(curves, product, limit, out):
     # Imported here, so that the tests of the reading above run where matplotlib is not installed
     import matplotlib
 
@@ -254,8 +254,8 @@ def draw(curves, kink, limit, out):
         axis.plot(*data["hd2"], marker[corner], color=style[corner], markersize=5, fillstyle="none",
                   label=f"{corner}, IIP2 {data['figures']['iip2_dbm']:+.1f} dBm")
         axis.plot(line, square_law(data["figures"]["g2_low_ma_v2"], line), color=style[corner], linewidth=0.8)
-    slopes = f"{kink['figures']['hd2_slope_low_db']:.1f} and {kink['figures']['hd2_slope_high_db']:.1f}"
-    axis.plot(*kink["hd2"], "x-", color="black", linewidth=1, markersize=7,
+    slopes = f"{product['figures']['hd2_slope_low_db']:.1f} and {product['figures']['hd2_slope_high_db']:.1f}"
+    axis.plot(*product["hd2"], "x-", color="black", linewidth=1, markersize=7,
               label=f"iip2 bench at {TYPICAL}, {slopes} dB per 6 dB")
     axis.set_xlim(line[0], line[-1])
     axis.set_xlabel("Source level (dBm)")
@@ -273,8 +273,8 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "doc"))
     arguments = parser.parse_args()
     try:
-        curves, kink, limit = read_run(arguments.runs, arguments.configuration)
-        draw(curves, kink, limit, arguments.out)
+        curves, product, limit = read_run(arguments.runs, arguments.configuration)
+        draw(curves, product, limit, arguments.out)
     except (OSError, ValueError, MeasureError, RunError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

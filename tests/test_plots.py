@@ -171,7 +171,7 @@ def write_run(run, configuration):
 
 def test_synthetic_run_reads_known_figures(tmp_path):
     write_run(tmp_path / "run", tmp_path / "lna.toml")
-    curves, kink, limit = plots.read_run([tmp_path / "run"], tmp_path / "lna.toml")
+    curves, product, limit = plots.read_run([tmp_path / "run"], tmp_path / "lna.toml")
     tt = curves["tt"]
     assert tt["figures"]["s11_max_db"] == pytest.approx(20 * math.log10(30 / 70))
     assert tt["band_s11_db"] == pytest.approx([20 * math.log10(30 / 70)] * 73)
@@ -182,7 +182,7 @@ def test_synthetic_run_reads_known_figures(tmp_path):
     levels, hd2 = tt["hd2"]
     assert levels == pytest.approx([-52, -46, -40], abs=0.01)
     assert hd2[0] == pytest.approx(plots.square_law(20, [-52])[0], abs=0.05)
-    assert kink["figures"]["square_law"] == 1
+    assert product["figures"]["square_law"] == 1
     assert limit == {"s11": -8, "gm": 30, "nf": 4.0, "iip2_diag": 10}
 
 

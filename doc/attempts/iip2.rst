@@ -2,9 +2,11 @@ IIP2 attempts
 =============
 
 The limit is IIP2 of at least +10 dBm at 729 MHz at every corner and over
-mismatch at tt, sf_hot and fs_cold. The ``iip2`` bench fits g1 to g4 to tones
-at -40 and -34 dBm and gives no figure where g4 moves the -34 dBm second
-harmonic by more than 1 dB.
+mismatch at tt, sf_hot and fs_cold. The ``iip2`` bench now fits g1 to g4 to
+tones at -52 and -46 dBm and prints that reading with the HD2 slopes up to
+-40 dBm and g4's shift beside it. In the first attempts it ran tones at -40
+and -34 dBm and gave no figure where g4 moved the -34 dBm second harmonic by
+more than 1 dB.
 
 Attempt 1: smaller NMOS unit and a g2 null in gmA
 -------------------------------------------------
@@ -68,8 +70,10 @@ bias must not let the inverter current fall below about 1.35 mA there. At
 the higher currents that ff_hot and sf_hot need for 33 mS (2.27 and 1.86 mA)
 the figure is +28.9 and +28.2 dBm.
 
-Without the DC that holds the switches off zero, the kit's charge partition
-adds a second harmonic proportional to the tone. It is up to 16 dB above the
+Without the DC that holds the switches off zero, the step in the switch
+model's terminal capacitance at V_DS = 0 adds a second harmonic proportional
+to the tone (``doc/linearity.rst``; these runs named the charge partition,
+which later runs cleared). It is up to 16 dB above the
 circuit's own at -40 dBm (sf_hot) and 2.5 to 13 dB below it at -28 dBm, so at
 -40 and -34 dBm the bench measures the switch model at most corners.
 
@@ -85,9 +89,9 @@ Where it went next
 The figures above came from scratch runs without the kit's compatibility
 mode (see the design failures). Run through ``signoff sim``, no set of
 levels from -52 to -16 dBm gives the ``iip2`` bench a square law at every
-corner, because the switch kink sets the second harmonic below about
--34 dBm and g4 above it (``doc/linearity.rst``). The ``iip2`` rows therefore
-stay open with a reason that names the kit's charge partition, and the
+corner, because the switch model's capacitance step sets the second harmonic
+below about -34 dBm and g4 above it (``doc/linearity.rst``). The ``iip2``
+rows therefore stay open with a reason that names that step, and the
 switch-DC copy, at -52, -46 and -40 dBm, is signed off as our own rows.
 
 Figures of the switch-DC copy
@@ -181,9 +185,9 @@ Levels, dBm                  Sample 2                    Sample 3
 ===========================  ==========================  ==========================
 
 Below -52 dBm a term that grows with the amplitude appears in both, so no
-level set gives them a square law. Part of it is the same charge-partition
-kink in the MOS decoupling capacitors, which sit at V_DS = 0 with the supply
-ripple on their gate: with ``lna_decap`` replaced by a plain 27 pF in a
+level set gives them a square law. Part of it comes from the MOS
+decoupling capacitors, which sit at V_DS = 0 with the supply ripple on their
+gate: with ``lna_decap`` replaced by a plain 27 pF in a
 scratch copy, sample 2 read 13.6 and 13.1 dB per 6 dB at -64, -58 and
 -52 dBm, still outside the window because g4 then shows. A normal sample
 (sample 1) stays inside the window from -64 to -40 dBm (+24.9 to
@@ -220,5 +224,89 @@ ff_hot_high_passives     +9.2        +11.9
 With six mismatch samples at each of tt, ``sf_hot`` and ``fs_cold``
 (``--samples 6``), every run of the wider plate lies inside the square-law
 window, from +23.4 to +37.2 dBm, so no sample sits on the null any more and
-``iip2_diag_mismatch`` is met. The ``iip2`` bench still refuses every run,
-with HD2 rising 3.9 to 9.1 dB per 6 dB.
+``iip2_diag_mismatch`` is met. The ``iip2`` bench then refused every run,
+with HD2 rising 3.9 to 9.1 dB per 6 dB. It now prints its reading in every
+run, from -3.85 dBm at ss_cold to +8.52 dBm at fs_cold, all outside the
+window (``doc/linearity.rst``).
+
+Attempt 6: switch overdrive from a lower TIA common mode
+--------------------------------------------------------
+
+The ``iip2`` bench reads the switch model's capacitance step, whose harmonic
+goes as the switch's on-resistance times the step. The switch gates sit at
+vdd and the switch terminals at the TIA's common mode, so a lower common
+mode gives the switches more overdrive and less on-resistance, while the
+step stays within 8.4 fF of its value (``switch_step`` in
+``doc/linearity.rst``). At ss_cold with 0.6 V the switch has V_GS of 1.01 V
+against a threshold of 0.88 V, only 0.13 V of overdrive.
+
+What changed: nothing in the product. Copies of the ``iip2`` and ``ac``
+decks in ``diagnostics/lna_diag.toml`` take the TIA common mode from the
+parameter ``vtia`` (``iip2_tia`` and ``ac_tia``), and ``iip2_tia`` also
+writes the operating point of every transistor. The on-resistance below is
+1/gds of a switch in that operating point.
+
+Figures, ``signoff sim diagnostics/lna_diag.toml iip2_tia --corner C
+--samples 0 --at vtia=V -j 2``, two values or two corners a command, at
+commit 33eeb08 (the 0.6 V runs of ff_hot, fs_cold and
+ff_hot_high_passives at 360d76a, with the same deck). The table gives
+V_GS - V_th and R_on of the switch, the reading in dBm, the HD2 slopes in dB
+per 6 dB and the g4 shift in dB:
+
+======================  ======  ============  =======  =======  ==========  ========
+Corner                  vtia    V_GS - V_th   R_on     Reading  Slopes      g4 shift
+======================  ======  ============  =======  =======  ==========  ========
+tt                      0.6 V   0.37 V        1.76     +3.19    5.34, 4.64  -8.09
+tt                      0.45 V  0.54 V        1.28     +6.07    4.92, 3.71  -8.58
+tt                      0.3 V   0.71 V        1.03     +8.06    4.54, 3.06  -9.00
+tt                      0.15 V  0.89 V        0.88     +9.55    4.19, 2.93  -9.40
+ss_cold                 0.6 V   0.13 V        4.10     -3.85    6.28, 6.69  -7.02
+ss_cold                 0.45 V  0.30 V        1.89     +2.96    5.41, 5.13  -8.02
+ss_cold                 0.3 V   0.48 V        1.26     +6.57    4.89, 4.74  -8.62
+sf_hot                  0.6 V   0.28 V        3.02     -2.58    5.97, 5.95  -7.38
+sf_hot                  0.45 V  0.45 V        1.97     +1.20    5.73, 5.49  -7.65
+sf_hot                  0.3 V   0.63 V        1.49     +3.60    5.56, 5.21  -7.85
+ff_hot                  0.6 V   0.62 V        1.51     +3.77    5.90, 5.86  -7.45
+ff_hot                  0.3 V   0.96 V        1.13     +6.30    5.79, 5.70  -7.59
+fs_cold                 0.6 V   0.48 V        1.08     +8.52    4.96, 3.89  -8.53
+fs_cold                 0.3 V   0.82 V        0.73     +12.06   4.19, 2.45  -9.39
+ff_hot_high_passives    0.6 V   0.62 V        1.50     +0.14    8.14, 9.12  -4.85
+ff_hot_high_passives    0.3 V   0.96 V        1.12     +2.00    8.49, 9.49  -4.43
+======================  ======  ============  =======  =======  ==========  ========
+
+R_on is in ohms. The 0.6 V rows are the product's own reading, the same as
+the ``iip2`` bench's. From 0.6 to 0.3 V the g2 that the bench fits falls
+about as R_on does (3.33 against 3.26 times at ss_cold, 1.76 against 1.71
+times at tt), which confirms the mechanism. The reading rises by 1.9 to
+10.4 dB, but the slopes stay between 2.4 and 9.5 dB per 6 dB, so no
+square-law window appears at any corner or level of the common mode. The
+fs_cold reading at 0.3 V passes +10 dBm outside the window, so it is still
+the step's figure and not the circuit's.
+
+We see no common mode that opens the window. At tt the fitted g2 is 19
+times the circuit's own (``iip2_diag``) at 0.6 V and still 11 times at
+0.3 V, while R_on falls only another 15 % at 0.15 V, where V_GS at the
+1.98 V supply would already pass the 1.8 V nominal of the switch.
+
+What else the lower common mode moves:
+
+- Switch headroom at ss_cold (1.62 V, -30 C): the overdrive rises from
+  0.13 V to 0.48 V and R_on falls from 4.10 to 1.26 ohm. At 1.98 V and
+  0.3 V, V_GS is 1.67 V.
+- Junctions: in the operating point of every ``iip2_tia`` run above no
+  transistor has a source or drain junction forward-biased. The switch
+  terminals, the only nets that follow the common mode, sit 0.3 V above
+  the substrate at 0.3 V.
+- Output coupling capacitors: the DC across each rises by the drop in the
+  common mode, from 0.20 to 0.50 V at ss_cold and from 0.38 to 0.68 V at
+  ff_hot, where ``ip`` and ``in`` stay at 0.80 and 0.98 V whatever the
+  common mode. The kit models these MIM capacitors as linear, so their
+  value does not move.
+- Transconductance and match, ``signoff sim diagnostics/lna_diag.toml ac_tia
+  --corner C --samples 0 --at vtia=0.6,0.3 -j 2`` at commit 33eeb08: gm from
+  37.24 to 37.08 mS at tt and from 35.83 to 35.68 mS at ss_cold, S11 within
+  0.02 dB. The terminal capacitance of each switch rises by 17 to 23 fF at
+  0.3 V (``switch_step``), in line with that small loss of gm.
+
+Not adopted. The product benches keep the TIA common mode at 0.6 V, and the
+``iip2`` rows stay open with the capacitance step as their reason.

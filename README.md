@@ -111,9 +111,11 @@ sign-off's own, which says "on the schematic" for a cell simulated from the
 netlist that its `extracted` key names, as the drawn core is in
 `signoff/lna.toml`; the run's list of inputs holds that netlist. "tt" is typical process at
 1.8 V and 27 C, and "Worst" is the worst value over every corner or sample
-that the row runs. The `iip2` rows are open because the kit's switch model,
-not the circuit, sets the second harmonic in that bench; the `iip2_diag`
-rows stand in for them (`doc/linearity.rst`). The `s11_mismatch_sf_hot`
+that the row runs. The `iip2` rows are measured and missed. The output
+switches carry no DC, and the kit's nfet_01v8 model steps their terminal
+capacitance by about 0.3 pF at V_DS = 0, so that step, not the circuit,
+sets the second harmonic in that bench. The `iip2_diag` rows, with each
+switch held off V_DS = 0, stand in for them (`doc/linearity.rst`). The `s11_mismatch_sf_hot`
 row is open because two of its ten mismatch samples miss -8 dB at sf_hot,
 the corner of the least margin (`doc/attempts/s11.rst`). Every open row and every part
 not built yet is listed in `signoff/pending` with its reason, and

@@ -165,14 +165,20 @@ source.
 
 ### IIP2
 
-IIP2 is fitted to single 729 MHz tones at -52 and -46 dBm, and the fit is
-accepted only where the second harmonic rises 12 +/- 1 dB per 6 dB up to a
-third tone at -40 dBm. The held-on switches carry no DC, and the kit's
-nfet_01v8 model, whose 40/60 charge partition is not smooth at V_DS = 0,
-adds a second harmonic that grows with the tone amplitude rather than its
-square. On the drawn core the harmonic rises only 3.9 to 9.1 dB per 6 dB,
-and on the schematic no set of levels gave a square law at every corner, so
-the `iip2` and `iip2_mismatch` rows stay open (`doc/linearity.rst`).
+IIP2 is fitted to single 729 MHz tones at -52 and -46 dBm, and the fit
+measures the circuit only where the second harmonic rises 12 +/- 1 dB per
+6 dB up to a third tone at -40 dBm. The held-on switches carry no DC, and
+the kit's nfet_01v8 model steps the terminal capacitance of each switch by
+274 to 310 fF at V_DS = 0, as source and drain swap roles (`switch_step`
+at commit 360d76a, 0.6 V common mode, five corners). The step adds a
+second harmonic that grows with the tone amplitude rather than its square,
+and the charge partition plays no part in it. On the drawn core the `iip2`
+bench reads -3.85 dBm (ss_cold) to +8.52 dBm (fs_cold), with the harmonic
+rising only 3.9 to 9.1 dB per 6 dB, outside the window at every corner
+(`signoff sim` of the `iip2` bench at commit 33eeb08). On the schematic no
+set of levels gave a square law at every corner. The `iip2` and
+`iip2_mismatch` rows are therefore missed and stay open
+(`doc/linearity.rst`).
 
 The `iip2_diag` rows stand in for them. They run the same tones through the
 drawn core with each switch held off V_DS = 0 by about 1.7 mA of DC from the
