@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -259,3 +260,9 @@ def test_command_line_fails_without_traces(tmp_path):
         result = post(tmp_path, choice)
         assert result.returncode != 0
         assert "missing" in result.stderr
+
+
+def test_benches_choose_as_their_rows_need():
+    benches = {bench["name"]: bench for bench in tomllib.loads((ROOT / "signoff" / "lna.toml").read_text())["bench"]}
+    assert benches["iip2"]["post"] == "python3 -m measure.iip2 --reading"
+    assert benches["iip2_diag"]["post"] == "python3 -m measure.iip2 --window"
