@@ -321,13 +321,14 @@ level) for the next change of the model. The open ones stand in
        ``loop_a_pm_supply``, ``loop_b_pm_supply``, ``loop_inv_pm_supply``
    * - R5-4
      - The pending reason of the IIP2 rows names the kit's charge partition,
-       which runs with xpart 0.5 or 1 or capmod 0 or 1 do not bear out, and
+       which runs with xpart 0.5 or 1 in the switches do not bear out, and
        the rows read "not measured".
      - serious
-     - The reason names the step of about 309 fF in the switch model's
-       terminal capacitance at V_DS = 0. The ``iip2`` bench prints the
-       specification's reading with its slopes in every run, and one attempt
-       at more switch overdrive through a lower TIA common mode is recorded.
+     - The reason names the step of 274 to 310 fF in the switch model's
+       terminal capacitance at V_DS = 0 (``switch_step`` diagnostic). The
+       ``iip2`` bench prints the specification's reading with its slopes and
+       g4 shift in every run, and one attempt at more switch overdrive
+       through a lower TIA common mode is recorded (no window opened).
      - ``iip2``, ``iip2_mismatch``; IIP2 attempt 6
    * - R5-5
      - After a 1 us, 0 dBm burst at 699 MHz the outputs move by up to 0.66 V
