@@ -112,7 +112,7 @@ DIAGNOSTICS := diagnostics/lna_diag.toml
 DIAGNOSTICS_DIR := build/diagnostics
 SIGNOFF_CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_low_passives ff_hot_high_passives
-CROSSING_BENCHES := ac noise dc loops stability function supply_step burst
+CROSSING_BENCHES := ac noise dc loops stability function supply_step
 RUN_DIAGNOSTICS := python3 diagnostics/run.py --config $(DIAGNOSTICS)
 PAD_CAPACITANCE := 0,0.025p,0.05p,0.075p,0.1p,0.125p,0.15p,0.2p,0.5p,1p,2p
 .PHONY: iip2-diag two-tone crossings extraction-compare stability-check pad-allowance model-records
@@ -125,9 +125,12 @@ two-tone: views
 	$(RUN_DIAGNOSTICS) --benches iip2_two_tone --corners tt ss_cold --by-corner --strict \
 		--title "IIP2 from two tones" --out $(DIAGNOSTICS_DIR)/two_tone.md
 
+# The burst row runs at both supply ends only, so its crossings name the supply too.
 crossings: views
 	$(RUN_DIAGNOSTICS) --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS) --strict \
 		--title "Short benches, start-up and settling at the crossings of the ranges" --out $(DIAGNOSTICS_DIR)/crossings.md
+	$(RUN_DIAGNOSTICS) --benches burst --corners $(CROSSING_CORNERS) --at vdd=1.62,1.98 --strict \
+		--title "Settling after a burst at the crossings of the ranges" --out $(DIAGNOSTICS_DIR)/crossings_burst.md
 
 extraction-compare: views
 	$(RUN_DIAGNOSTICS) --benches ac noise --corners $(SIGNOFF_CORNERS) ff_hot_high_passives --by-corner --strict \
