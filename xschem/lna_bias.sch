@@ -671,9 +671,9 @@ N 2080 6260 2060 6260 {lab=vss}
 C {devices/lab_pin.sym} 2060 6260 0 0 {name=l133 lab=vss}
 T {150 kohm between the sources, linear over about 1.3 V of error, so no slew help is needed} 2060 6340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 6680 0 0 {name=a_load
-L=6
-W=16
-nf=2
+L=3
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -692,11 +692,11 @@ N -20 6680 -40 6680 {lab=a_mirror}
 C {devices/lab_pin.sym} -40 6680 0 0 {name=l136 lab=a_mirror}
 N 20 6680 80 6680 {lab=vdd}
 C {devices/lab_pin.sym} 80 6680 0 1 {name=l137 lab=vdd}
-T {W/L 2.7 at L = 6 um, low gm/I against offset} -40 6760 0 0 0.25 0.25 {}
+T {W/L 10.7, a_mirror near 0.6 V, so both halves of the pair see a similar V_DS} -40 6760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 6680 0 0 {name=a_out
-L=6
-W=16
-nf=2
+L=3
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -985,9 +985,9 @@ N 2080 9360 2060 9360 {lab=vss}
 C {devices/lab_pin.sym} 2060 9360 0 0 {name=l254 lab=vss}
 T {150 kohm between the sources, linear over about 1.3 V of error, so no slew help is needed} 2060 9440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 9780 0 0 {name=b_load
-L=6
-W=16
-nf=2
+L=3
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1006,11 +1006,11 @@ N -20 9780 -40 9780 {lab=b_mirror}
 C {devices/lab_pin.sym} -40 9780 0 0 {name=l257 lab=b_mirror}
 N 20 9780 80 9780 {lab=vdd}
 C {devices/lab_pin.sym} 80 9780 0 1 {name=l258 lab=vdd}
-T {W/L 2.7 at L = 6 um, low gm/I against offset} -40 9860 0 0 0.25 0.25 {}
+T {W/L 10.7, a_mirror near 0.6 V, so both halves of the pair see a similar V_DS} -40 9860 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 9780 0 0 {name=b_out
-L=6
-W=16
-nf=2
+L=3
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
