@@ -117,11 +117,13 @@ capacitance by about 0.3 pF at V_DS = 0, so that step, not the circuit,
 sets the second harmonic in that bench. The `iip2_diag` rows, with each
 switch held off V_DS = 0, stand in for them (`doc/linearity.rst`). The `s11_mismatch_sf_hot`
 row is open because two of its ten mismatch samples miss -8 dB at sf_hot,
-the corner of the least margin (`doc/attempts/s11.rst`). The `startup_range`,
-`startup_held_range` and `supply_step_settle` rows are open because the
-output loops fall into limit cycles at 1.98 V (at tt and 110 C after the held
-start, and at `ss_cold` after the supply step), which the loop margin rows do
-not see. Every open row and every part
+the corner of the least margin (`doc/attempts/s11.rst`). The stage coupling
+capacitors and gmA's place in the row are also open (the specification's
+cap_mim_m3_1 and a common centroid), until the core is drawn again. Start-up
+and the output loops are judged at both ends of the supply and temperature
+ranges at every process corner, and after a supply step and a strong burst,
+because the loops once held limit cycles at 1.98 V that no small-signal
+margin showed (`doc/stability.rst`). Every open row and every part
 not built yet is listed in `signoff/pending` with its reason, and
 `doc/attempts/` records what was tried for each missed row.
 
