@@ -59,8 +59,13 @@ below. A second boost that acts from above mended it (start-up attempt 6).
 Figures
 -------
 
-``make crossings`` on the drawn core (ac, noise, dc, loops and stability
-benches at each crossing, the core from its extraction):
+``make crossings`` on the drawn core at commit c351c9e, with the linear
+output loops (ac, noise, dc, loops, stability, function and supply_step
+benches at each crossing, the core from its extraction). The burst rows come
+from the same run's ``burst`` bench, which ran at both supply ends because
+its row asks for them; the runner then marked the crossing's own label as
+without figures, so the target now runs that bench with ``--at
+vdd=1.62,1.98`` in a second table.
 
 .. list-table::
    :header-rows: 1
@@ -73,8 +78,8 @@ benches at each crossing, the core from its extraction):
    * - gm, mS
      - 36.86
      - 34.27
-     - 37.41
-     - 34.11
+     - 37.42
+     - 34.10
    * - worst S11, dB
      - -11.44
      - -11.78
@@ -86,28 +91,28 @@ benches at each crossing, the core from its extraction):
      - 2.16
      - 3.22
    * - smallest V_DS - V_DSAT, mV
-     - 114.4
-     - 99.1
-     - 102.3
-     - 233.1
+     - 115.1
+     - 92.7
+     - 103.2
+     - 237.5
    * - output level error, mV
-     - 6.07
-     - 6.20
-     - 6.41
-     - 0.80
+     - 15.6
+     - 25.2
+     - 17.2
+     - 5.9
    * - loop a margin, deg
-     - 64.7
-     - 108.5
-     - 64.7
-     - 108.6
+     - 55.5
+     - 101.9
+     - 53.9
+     - 99.8
    * - loop b margin, deg
-     - 57.4
-     - 98.8
-     - 57.6
-     - 99.7
+     - 55.3
+     - 99.3
+     - 53.0
+     - 99.2
    * - inverter loop margin, deg
-     - 105.2
-     - 105.5
+     - 105.1
+     - 105.4
      - 105.9
      - 103.5
    * - beta multiplier loop gain
@@ -125,6 +130,32 @@ benches at each crossing, the core from its extraction):
      - 0.344
      - 0.357
      - 0.327
+   * - start-up, slower of ramp and held, us
+     - 4.94
+     - 3.58
+     - 3.87
+     - 6.12
+   * - settling after the supply step, us
+     - 2.70
+     - 2.85
+     - 2.08
+     - 4.82
+   * - settling after the burst at 1.62 V, us
+     - 1.59
+     - 0.86
+     - 1.27
+     - 1.64
+   * - settling after the burst at 1.98 V, us
+     - 1.95
+     - 1.71
+     - 1.60
+     - 3.01
+
+The output level error grew from about 6 mV to 25 mV at worst when the
+slew boosts gave way to a linear amplifier with a wider range (design
+failures, "Level error from the amplifier's linear range"), and the
+smallest stack headroom at ``fast_hot_low_supply`` fell with it from 99.1 to
+92.7 mV. The loops keep at least 53.0 degrees at ``slow_low_passives``.
 
 On the schematic, before the core was drawn, the same run read S11 of
 -12.5 dB and gm of 35.5 mS at ``ff_hot_high_passives``, and the ``function``
@@ -138,3 +169,8 @@ against 7.8 mA in gmB), and the gm2 null of the fast devices needs more.
 
 Every figure meets its row at every crossing. S11 at
 ``ff_hot_high_passives`` keeps 0.71 dB.
+
+The ends of the supply and temperature ranges at every process corner are
+sign-off rows now (``startup_range``, ``startup_held_range``, the loop
+margins at both supply ends and ``burst_settle``), so they are not repeated
+here.

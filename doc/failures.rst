@@ -362,5 +362,24 @@ where the amplifier with boosts had reached 24 mV. A mismatch between the
 two tail currents must flow through the degeneration resistor, so the input
 offset is about half the relative tail mismatch times the linear range.
 The range only needs to cover the largest error, so the tails are now
-9.1 uA at L = 2 um with 150 kohm (about 1.3 V), the loads 16 um at
-L = 6 um, and the same run reaches 31.3 mV (sigma 7.0 mV).
+9.1 uA at L = 2 um with 150 kohm (about 1.3 V), and the same run reaches
+30.0 mV (sigma 9.0 mV) with the loads of the next note.
+
+A mismatch sample moved onto its gm2 null
+-----------------------------------------
+
+The first sign-off run with the linear amplifiers refused one of the 18
+``iip2_diag_mismatch`` runs. Sample 5 at ``sf_hot`` read about +43.5 dBm
+from the lower tones, but its second harmonic rose 13.2 dB per 6 dB, outside
+the square-law window, so the row had no value there. The same sample had
+read +37 dBm in the window before.
+
+The amplifier's loads (W/L 2.7) then held the mirror node at 0.44 V against
+1.08 V on the output, and the pair's set side ran at 0.19 V of V_DS. That
+systematic offset put ``ip`` and ``in`` 12 mV below vset at tt and 25 mV at
+``ff_hot`` with 1.62 V, and the lower stage outputs moved that sample's gm2
+null onto its operating point. Loads at W/L 10.7 lift the mirror node to
+about 0.6 V. The level error is now at most 11.9 mV over the corners and
+both supply ends, and the six ``sf_hot`` samples of ``iip2_diag`` read +24.3
+to +35.6 dBm, every one in the window (``signoff sim signoff/lna.toml
+iip2_diag --corner sf_hot --samples 6`` at commit 2983bf3).

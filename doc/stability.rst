@@ -87,7 +87,7 @@ multiplier is a positive feedback loop, whose gain at the operating point
 must stay below 1.
 
 The figures below come from ``signoff sim signoff/lna.toml loops --corner C
---at vdd=1.62,1.98`` at commit 7d85481, on the drawn core:
+--at vdd=1.62,1.98`` at commit 2983bf3, on the drawn core:
 
 .. list-table::
    :header-rows: 1
@@ -98,67 +98,67 @@ The figures below come from ``signoff sim signoff/lna.toml loops --corner C
      - Inverter loop: margin
      - Beta multiplier gain
    * - tt, 1.62 V
-     - 71.4 deg, 833 kHz
-     - 81.7 deg, 699 kHz
+     - 72.6 deg, 832 kHz
+     - 82.5 deg, 698 kHz
      - 104.9 deg
      - 0.352
    * - tt, 1.98 V
-     - 70.5 deg, 795 kHz
-     - 78.8 deg, 696 kHz
-     - 103.5 deg
+     - 71.5 deg, 798 kHz
+     - 79.7 deg, 699 kHz
+     - 103.4 deg
      - 0.345
    * - ss_cold, 1.62 V
-     - 56.5 deg, 772 kHz
-     - 56.6 deg, 940 kHz
+     - 57.7 deg, 768 kHz
+     - 58.1 deg, 933 kHz
      - 104.7 deg
      - 0.361
    * - ss_cold, 1.98 V
-     - 56.7 deg, 724 kHz
-     - 56.2 deg, 879 kHz
+     - 57.7 deg, 727 kHz
+     - 57.3 deg, 883 kHz
      - 103.2 deg
      - 0.352
    * - ff_hot, 1.62 V
-     - 101.9 deg, 595 kHz
-     - 99.3 deg, 368 kHz
+     - 102.3 deg, 597 kHz
+     - 99.3 deg, 369 kHz
      - 105.4 deg
      - 0.346
    * - ff_hot, 1.98 V
-     - 97.2 deg, 615 kHz
-     - 96.9 deg, 392 kHz
+     - 98.1 deg, 617 kHz
+     - 97.5 deg, 393 kHz
      - 103.8 deg
      - 0.340
    * - sf_hot, 1.62 V
-     - 76.2 deg, 592 kHz
-     - 85.8 deg, 468 kHz
+     - 76.7 deg, 598 kHz
+     - 86.1 deg, 473 kHz
      - 105.3 deg
      - 0.342
    * - sf_hot, 1.98 V
-     - 72.3 deg, 603 kHz
-     - 81.1 deg, 515 kHz
+     - 73.2 deg, 605 kHz
+     - 81.9 deg, 516 kHz
      - 103.9 deg
      - 0.336
    * - fs_cold, 1.62 V
-     - 67.1 deg, 1266 kHz
-     - 80.1 deg, 1080 kHz
+     - 68.8 deg, 1250 kHz
+     - 81.3 deg, 1060 kHz
      - 104.8 deg
      - 0.364
    * - fs_cold, 1.98 V
-     - 69.4 deg, 1055 kHz
-     - 77.4 deg, 928 kHz
+     - 70.7 deg, 1060 kHz
+     - 78.4 deg, 932 kHz
      - 103.2 deg
      - 0.355
    * - ff_hot_high_passives, 1.62 V
-     - 102.4 deg, 339 kHz
-     - 100.2 deg, 216 kHz
+     - 102.9 deg, 338 kHz
+     - 100.5 deg, 215 kHz
      - 104.6 deg
      - 0.341
    * - ff_hot_high_passives, 1.98 V
-     - 99.8 deg, 348 kHz
-     - 99.2 deg, 226 kHz
+     - 100.3 deg, 349 kHz
+     - 99.5 deg, 226 kHz
      - 103.5 deg
      - 0.334
 
-The output loops cross over between 0.22 and 1.27 MHz. The crossover moves
+The output loops cross over between 0.22 and 1.25 MHz. The crossover moves
 with the output resistance of the stages, which falls at fast corners and
 high temperature, and with the two res_high_po of each loop (the amplifier's
 degeneration and the trim sink's), so it is lowest with fast transistors
@@ -182,7 +182,7 @@ in the loop are the stage leaving saturation when ``ip`` or ``in`` nears a
 rail, the trim sink turning off and the floor on the amplifier output. Each
 of them can only lower the gain around the loop below its small-signal value,
 never raise it. The loops are not conditionally stable: over every
-frequency where the loop gain is at least 1, the phase stays at least 57.4
+frequency where the loop gain is at least 1, the phase stays at least 57
 degrees above -180 degrees in every run of the table above (read from the
 same runs' loop gain). A lower gain therefore moves the crossover down to
 where the phase lies further from -180 degrees, and no amplitude exists at
@@ -194,11 +194,11 @@ The runs that show it, on the drawn core:
 
 - Start-up, ramped and held, at every process corner at 1.62 and 1.98 V
   and -30 and 110 C (rows ``startup_range`` and ``startup_held_range``).
-  In the 48 scratch runs of start-up attempt 9 every run settled, the
-  slowest in 7.02 us.
+  In the 48 scratch runs of start-up attempt 10 every run settled, the
+  slowest in 7.04 us.
 - A supply step from 1.62 to 1.98 V and back with 100 ns edges (row
-  ``supply_step_settle``, bench ``supply_step``): 2.23 to 4.82 us over the
-  six corners at commit 7d85481.
+  ``supply_step_settle``, bench ``supply_step``): 2.24 to 4.84 us over the
+  six corners at commit 2983bf3.
 - A 1 us, 0 dBm burst at 699 MHz at both supply ends (row
   ``burst_settle``, bench ``burst``).
 

@@ -212,5 +212,30 @@ Figures:
   error reached 31.3 mV over the samples, and 25.2 mV without mismatch at
   ``ff_hot`` with 1.62 V.
 
-The sign-off figures of this version are in the results table of the
-README.
+Attempt 10: balanced amplifier loads
+------------------------------------
+
+The first full sign-off run of attempt 9 lost one sample of the
+``iip2_diag_mismatch`` row (design failures, "A mismatch sample moved onto
+its gm2 null"). The loads of attempt 9 (W/L 2.7 at 9.1 uA) held the mirror
+node at 0.44 V against 1.08 V on the amplifier output at tt, so the two
+halves of the pair ran at very different V_DS and the outputs settled 12 mV
+below vset.
+
+What changed from attempt 9: loads 32 um at L = 3 um (W/L 10.7), which lifts
+the mirror node to about 0.6 V.
+
+Figures:
+
+- The 48 scratch runs: every run settled, the slowest held start in
+  7.04 us (``ff_hot_high_passives``, 1.62 V, -30 C) and the slowest ramp in
+  5.25 us.
+- ``supply_step`` at the six corners: 2.24 to 4.84 us.
+- ``loops`` at both supply ends: at least 57.3 degrees (loop b at
+  ``ss_cold``, 1.98 V).
+- ``dc`` at the six corners and both supply ends: a level error of at most
+  11.9 mV (``ff_hot``, 1.62 V), and at most 30.0 mV over ten mismatch
+  samples at tt.
+
+These runs are from commit 2983bf3. The sign-off figures of this version are
+in the results table of the README.
