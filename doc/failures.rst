@@ -382,4 +382,4 @@ null onto its operating point. Loads at W/L 10.7 lift the mirror node to
 about 0.6 V. The level error is now at most 11.9 mV over the corners and
 both supply ends, and the six ``sf_hot`` samples of ``iip2_diag`` read +24.3
 to +35.6 dBm, every one in the window (``signoff sim signoff/lna.toml
-iip2_diag --corner sf_hot --samples 6`` at commit 2983bf3).
+iip2_diag --corner sf_hot --samples 6`` with the netlist of commit 2983bf3).

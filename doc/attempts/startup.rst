@@ -237,5 +237,5 @@ Figures:
   11.9 mV (``ff_hot``, 1.62 V), and at most 30.0 mV over ten mismatch
   samples at tt.
 
-These runs are from commit 2983bf3. The sign-off figures of this version are
+These runs used the netlist of commit 2983bf3. The sign-off figures of this version are
 in the results table of the README.
