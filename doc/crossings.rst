@@ -59,13 +59,10 @@ below. A second boost that acts from above mended it (start-up attempt 6).
 Figures
 -------
 
-``make crossings`` on the drawn core at commit c351c9e, with the linear
+``make crossings`` on the drawn core at commit 4bfa37e, with the linear
 output loops (ac, noise, dc, loops, stability, function and supply_step
-benches at each crossing, the core from its extraction). The burst rows come
-from the same run's ``burst`` bench, which ran at both supply ends because
-its row asks for them; the runner then marked the crossing's own label as
-without figures, so the target now runs that bench with ``--at
-vdd=1.62,1.98`` in a second table.
+benches at each crossing, and the burst bench at each crossing with vdd at
+1.62 and 1.98 V, as its row runs it; the core from its extraction):
 
 .. list-table::
    :header-rows: 1
@@ -77,8 +74,8 @@ vdd=1.62,1.98`` in a second table.
      - ff_hot_high_passives
    * - gm, mS
      - 36.86
-     - 34.27
-     - 37.42
+     - 34.28
+     - 37.41
      - 34.10
    * - worst S11, dB
      - -11.44
@@ -91,25 +88,25 @@ vdd=1.62,1.98`` in a second table.
      - 2.16
      - 3.22
    * - smallest V_DS - V_DSAT, mV
-     - 115.1
-     - 92.7
-     - 103.2
-     - 237.5
+     - 114.6
+     - 103.9
+     - 102.6
+     - 233.7
    * - output level error, mV
-     - 15.6
-     - 25.2
-     - 17.2
-     - 5.9
+     - 9.39
+     - 11.89
+     - 9.92
+     - 1.51
    * - loop a margin, deg
-     - 55.5
-     - 101.9
-     - 53.9
-     - 99.8
+     - 56.9
+     - 102.3
+     - 55.7
+     - 100.3
    * - loop b margin, deg
-     - 55.3
+     - 57.0
      - 99.3
-     - 53.0
-     - 99.2
+     - 55.4
+     - 99.5
    * - inverter loop margin, deg
      - 105.1
      - 105.4
@@ -128,34 +125,33 @@ vdd=1.62,1.98`` in a second table.
    * - smallest Re(Z_in), ohm
      - 0.343
      - 0.344
-     - 0.357
+     - 0.358
      - 0.327
    * - start-up, slower of ramp and held, us
-     - 4.94
-     - 3.58
-     - 3.87
-     - 6.12
+     - 4.92
+     - 3.61
+     - 3.85
+     - 6.13
    * - settling after the supply step, us
-     - 2.70
-     - 2.85
-     - 2.08
-     - 4.82
+     - 2.71
+     - 2.87
+     - 2.09
+     - 4.84
    * - settling after the burst at 1.62 V, us
-     - 1.59
-     - 0.86
-     - 1.27
-     - 1.64
+     - 1.68
+     - 0.96
+     - 1.35
+     - 1.68
    * - settling after the burst at 1.98 V, us
-     - 1.95
-     - 1.71
-     - 1.60
+     - 1.96
+     - 1.72
+     - 1.64
      - 3.01
 
-The output level error grew from about 6 mV to 25 mV at worst when the
-slew boosts gave way to a linear amplifier with a wider range (design
-failures, "Level error from the amplifier's linear range"), and the
-smallest stack headroom at ``fast_hot_low_supply`` fell with it from 99.1 to
-92.7 mV. The loops keep at least 53.0 degrees at ``slow_low_passives``.
+The output level error rose from about 6 mV to 12 mV at worst when the slew
+boosts gave way to a linear amplifier (design failures, "Level error from
+the amplifier's linear range" and the note after it). The loops keep at
+least 55.4 degrees at ``slow_low_passives``.
 
 On the schematic, before the core was drawn, the same run read S11 of
 -12.5 dB and gm of 35.5 mS at ``ff_hot_high_passives``, and the ``function``
