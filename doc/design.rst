@@ -6,7 +6,8 @@ them. The drawn core, and what its extraction changed, are in
 ``doc/layout.rst``. Figures marked "sim" come from ``signoff sim signoff/lna.toml BENCH
 --corner CORNER --samples 0`` on the schematic netlists at the commit that
 added the note, and the mismatch figures from the same command with
-``--samples N``.
+``--samples N``. Figures marked "sign-off" come from the sign-off runs that
+the README's results table names, on the drawn core.
 
 Signal path
 -----------
@@ -73,7 +74,8 @@ ratios from 9.94 to 10.46 at 175.4 to 179.1 degrees.
 
 A smaller ratio buys transconductance cheaply, because gmA's current is
 worth |Av|, about 7.8, times as much as gmB's. We did not take it, because
-the worst corner already gives 35.4 mS against the 30 mS limit and the
+the worst corner already gives 34.02 mS (``sf_hot``, sign-off) against the
+30 mS limit and the
 inverter's second-order distortion, which cancels with its noise, would then
 reach the output and set the IIP2.
 
@@ -92,8 +94,8 @@ a PTAT share from the beta multiplier and a V_GS/R share, which flattens it
 over temperature, and an error amplifier drives ``pb_inv``. The inverter
 carries 1.69 mA at tt, 1.40 mA at ``ss_cold``, 2.19 mA at ``ff_hot``,
 1.61 mA at ``sf_hot`` and 1.89 mA at ``fs_cold`` (sim, dc bench operating
-point). Transconductance then stays between 35.4 and 40.0 mS over the five
-corners.
+point). Transconductance then stays between 34.02 mS (``sf_hot``) and
+39.63 mS (``fs_cold``) over the five corners (sign-off).
 
 Each output loop senses its stage output through the 50 kohm sense resistor
 and a 0.8 pF filter capacitor, compares it with ``vset`` (vdd/2 from a
@@ -119,7 +121,22 @@ analysis but the loops bench's AC runs.
 Supply and power
 ----------------
 
-The whole IP draws 14.43 mW at tt (sim, ``function``), of which the bias
-takes about 0.26 mA. Over ten mismatch samples at tt the power spreads from
+The whole IP draws 14.68 mW at tt (sign-off, ``function``), of which the
+bias takes about 0.26 mA. Over ten mismatch samples at tt the power spreads from
 13.4 to 15.2 mW (``--samples 10``), mostly through the inverter replica's
 mismatch. The power limit is judged at the nominal tt point only.
+
+Start-up
+--------
+
+The ``function`` bench starts the IP twice: from a 10 us supply ramp, and
+with vdd already up and every bias node held off. ``startup_us`` is the
+slower of the two, each timed from vdd at 90 percent until the supply current
+is within 2 percent and ``ip`` and ``in`` within 50 mV of their settled
+values, and ``startup_held_us`` is the held start alone. The held start is
+the slower one at every corner, 6.13 us at worst (``ff_hot_high_passives``),
+and 7.04 us at worst at the ends of the supply and temperature ranges
+(``ff_hot_high_passives`` at 1.62 V and -30 C, sign-off). Its first 2 us go
+to recharging ``rfin`` and the 100 pF DC block through the inverter and Rf,
+and the rest to the output loops.
+

@@ -39,8 +39,17 @@ the worst is -10.79 dB. At ``sf_hot`` the same ten samples
 (``signoff sim signoff/lna.toml ac --corner sf_hot`` on commit a016dd3)
 read -8.56 to -7.95 dB, and two of them miss the limit. The same run at
 ``ff_hot_high_passives`` read -9.04 to -8.33 dB and at ``ss_cold`` -10.21 to
--9.34 dB. We keep the case as the row ``s11_mismatch_sf_hot``, which stays
+-9.34 dB. We keep the case as the row ``s11_mismatch_sf_hot``, which stayed
 open in ``signoff/pending``.
+
+The sign-off runs of commit f4a412b read -8.39 to -8.06 dB over the ten
+samples of the row, so the row is met and off the pending list. The match
+itself did not change: without mismatch ``sf_hot`` reads -8.28 dB before and
+after. The output loops had lost their slew boosts in that change, 30
+devices fewer in ``lna_bias``, so we read the difference as other mismatch
+values that the fixed seeds now give the core's devices. No run separated
+the two causes. The row keeps about 0.06 dB, so the margin is still to be
+won in the circuit.
 
 The input at 960 MHz, from the sign-off run's ``ac`` files, is a parallel
 resistance and capacitance of 68.1 ohm and 1.36 pF at tt, and 87.5 ohm and

@@ -55,8 +55,8 @@ benches use 100 pF.
 
 The outputs are AC-coupled inside the IP, so no DC flows into the mixer
 switches or the TIA whatever the mismatch. Each stage output is held at
-vdd/2 by its own loop in `lna_bias`, within 5.8 mV at every corner and
-24.0 mV over ten mismatch samples at tt (sign-off). The DC level of `outp`
+vdd/2 by its own loop in `lna_bias`, within 10.3 mV at every corner and
+30.0 mV over ten mismatch samples at tt (sign-off). The DC level of `outp`
 and `outn` is set by the TIA alone.
 
 Every bench holds the TIA virtual ground at 0.6 V, loads each output with a
@@ -64,6 +64,13 @@ kit resistor of about 25 ohm to it, and holds `lop` and `lon` at vdd. The
 800 um switches are sized for 4.1 ohm at ss_cold, where body effect leaves
 them about 0.14 V of overdrive. A higher TIA common mode or a lower LO high
 level raises their resistance and their distortion.
+
+The IP is specified with the TIA's virtual ground at 0.6 V and the switch
+gates at vdd. A common mode down to 0.3 V lowers the switches' on-resistance
+(from 4.1 to 1.3 ohm at ss_cold) and changes transconductance and S11 by
+less than 0.05 dB (`ac_tia` diagnostic, IIP2 attempt 6). Below 0.3 V the
+switches' gate-source voltage at a 1.98 V supply would pass the device's
+nominal 1.8 V.
 
 The outputs are not balanced in signal, because gmB/gmA is set for noise
 cancellation rather than equal currents. `outp` carries about a quarter less
@@ -77,15 +84,23 @@ through 1 ohm, and `lna_decap` decouples it inside the IP. There is no
 enable input, so the IP draws its current whenever vdd is up.
 
 - Start-up, from vdd at 90 % of a 10 us ramp until the supply current and
-  both stage outputs have settled, takes at most 7.33 us (ss_cold), and at
-  most 7.38 us over ten mismatch samples at tt (sign-off). A start with vdd
-  already up and every bias node off takes the same 7.33 us.
+  both stage outputs have settled, or from vdd already up with every bias
+  node off, whichever is slower, takes at most 6.13 us at the corners
+  (ff_hot_high_passives, the held start), at most 7.04 us at every process
+  corner with 1.62 and 1.98 V and -30 and 110 C (ff_hot_high_passives at
+  1.62 V and -30 C), and at most 4.57 us over ten mismatch samples at tt
+  (sign-off).
+- After a supply step from 1.62 to 1.98 V or back (100 ns edges) the supply
+  current and both stage outputs settle within 4.84 us, and after a 1 us,
+  0 dBm burst at 699 MHz both outputs are back within 50 mV of their level
+  within 3.01 us, at every corner (sign-off). The output loops hold no slew
+  boost or threshold and settle without a limit cycle (`doc/stability.rst`).
 - gm moves by at most 1.67 dB over supply and temperature within one process
   corner (ff_hot_high_passives, sign-off).
 
 ## Power
 
-The IP draws 14.66 mW at tt, 1.8 V and 27 C, bias included (sign-off, from a
+The IP draws 14.68 mW at tt, 1.8 V and 27 C, bias included (sign-off, from a
 transient of the whole IP). Over ten mismatch samples at tt the design notes
 give 13.4 to 15.2 mW on the schematic (commit bd2ca15). The specification's
 limit is 16 mW at tt.
@@ -151,8 +166,9 @@ than 0.1 pF will miss the specification's S11 at sf_hot unless the IP's
 input comes closer to 50 ohm.
 
 The allowance holds for nominal devices only. Over ten mismatch samples at
-sf_hot the IP alone reads -8.56 to -7.95 dB, and two samples miss -8 dB
-(row `s11_mismatch_sf_hot`, open). At 960 MHz the input there is 87.5 ohm in
+sf_hot the IP alone reads -8.39 to -8.06 dB (row `s11_mismatch_sf_hot`,
+sign-off), and an earlier set of ten samples read -8.56 to -7.95 dB with two
+outside -8 dB. At 960 MHz the input there is 87.5 ohm in
 parallel with 1.54 pF, against 68.1 ohm and 1.36 pF at tt (sign-off `ac`
 files), so the real part, not the capacitance, costs most of the margin.
 
@@ -182,8 +198,8 @@ set of levels gave a square law at every corner. The `iip2` and
 
 The `iip2_diag` rows stand in for them. They run the same tones through the
 drawn core with each switch held off V_DS = 0 by about 1.7 mA of DC from the
-bench, and every run passes the square-law check. They read +28.61 dBm at tt
-and +11.90 dBm at worst (ff_hot_high_passives), and +23.38 dBm at worst over
+bench, and every run passes the square-law check. They read +28.50 dBm at tt
+and +11.90 dBm at worst (ff_hot_high_passives), and +24.34 dBm at worst over
 six mismatch samples at each of tt, sf_hot and fs_cold (sign-off), against
 the +10 dBm limit.
 
@@ -203,7 +219,7 @@ agree within 0.1 dB.
 ### IIP3
 
 IIP3 from a two-tone transient at tt, with Tx at 699 MHz (-26 dBm) and the
-blocker at 714 MHz (-30 dBm), is -7.59 dBm against the specification's
+blocker at 714 MHz (-30 dBm), is -7.61 dBm against the specification's
 stretch goal of -10 dBm (sign-off). The iip3 deck analyses a window that
 starts 27 ns after the tones, and a blocker deck that waits 1 us for the
 bias moved IIP3 by up to 0.35 dB at similar levels (blocker records), so
@@ -280,11 +296,11 @@ gm2 null (Section 4.1.4).
 | Figure | Thesis, Table 6.3 (Section 6.2.1) | This IP, tt | This IP, worst corner |
 |---|---|---|---|
 | Supply | 1 V | 1.8 V | 1.62 to 1.98 V |
-| Supply current or power | 9.3 mA at 1 V | 14.66 mW | |
+| Supply current or power | 9.3 mA at 1 V | 14.68 mW | |
 | S11 | -13.3 dB at 1 GHz | -11.22 dB | -8.28 dB |
 | NF | 1.62 dB at 1 GHz | 2.52 dB | 3.22 dB |
 | IIP2, two tones | +16.2 dBm | +34.0 dBm | +17.2 dBm (ss_cold, the only other corner run) |
-| IIP3 | -4.3 dBm | -7.59 dBm | |
+| IIP3 | -4.3 dBm | -7.61 dBm | |
 | Gain control | 0, -6 and -12 dB | none | |
 
 This IP's figures come from the sign-off and the two-tone run. The thesis
@@ -302,7 +318,7 @@ near 8.5 to 9 on the schematic (`doc/design_review.rst`, R4-3).
 
 Four devices must fit in 1.62 V at -30 C. With each stage output held at
 vdd/2, each half of the stack has about 0.81 V. The smallest V_DS - V_DSAT
-of any stack device is 123.2 mV at ss_cold and 99.1 mV at ff, 110 C and
+of any stack device is 123.5 mV at ss_cold and 103.9 mV at ff, 110 C and
 1.62 V, against our own limit of 50 mV (sign-off).
 
 The cascode gates `vcasn` and `vcasp` come from replicas at the stack's own
@@ -352,8 +368,11 @@ Here each stage output reaches its switch through 20 pF of MIM, and an
 output loop per stage senses the output through 50 kohm and sets the
 stage's PMOS mirror to hold it at vdd/2. Replica bias legs, tried first, let
 179 to 518 uA of DC reach the TIA over five mismatch samples at tt on the
-first cut's schematic (`doc/design_review.rst`, R3-1). The output loops keep at least 57.7 degrees
-of phase margin (loop b at ss_cold, sign-off).
+first cut's schematic (`doc/design_review.rst`, R3-1). The output loops keep at least 57.3 degrees
+of phase margin at both supply ends (loop b at ss_cold and 1.98 V,
+sign-off). Their amplifiers are linear over about 1.3 V of error and need no
+slew help, because the switched slew boosts of an earlier version held limit
+cycles of up to 1.1 V at 1.98 V.
 
 ### Gain steps
 
