@@ -220,8 +220,9 @@ The fit is checked against the specification's two-tone case: Rx at
 switches). The deck runs twice with the Rx tone inverted and takes half the
 sum of the two spectra of i_d at 729 MHz, which removes the Rx tone and
 keeps IM2 once. IM2 is referred to the input through the gm of the same deck,
-and IIP2 = P_Tx + P_blocker - P_IM2. ``make two-tone`` on the drawn core
-gave:
+and IIP2 = P_Tx + P_blocker - P_IM2. ``make two-tone`` on the drawn core at
+commit f4a412b, with the linear output loops, gave (the fit from the
+sign-off runs of the same commit):
 
 .. list-table::
    :header-rows: 1
@@ -231,16 +232,17 @@ gave:
      - IIP2, two tones
      - IIP2, ``iip2_diag`` fit
    * - tt
-     - -90.0
-     - +34.0 dBm
-     - +28.6 dBm
+     - -90.2
+     - +34.2 dBm
+     - +28.5 dBm
    * - ss_cold (for information)
-     - -73.2
-     - +17.2 dBm
+     - -72.6
+     - +16.6 dBm
      - +17.3 dBm
 
-At tt the two-tone figure lies 5.4 dB above the fit, and at ``ss_cold`` the
-two agree within 0.1 dB. On the schematic, before gmA's coupling was
+At tt the two-tone figure lies 5.7 dB above the fit, and at ``ss_cold``
+0.7 dB below it. With the slew-boosted loops before (commit c466bbd) the
+same check read +34.0 and +17.2 dBm. On the schematic, before gmA's coupling was
 widened, the same check read +26.7 dBm at tt (fit +28.0) and +11.6 dBm at
 ``ss_cold`` (fit +23.2), where ``x`` swings about 8 times the input and the
 units run with the least overdrive. We have not separated the two stages'

@@ -22,7 +22,7 @@ Each figure in the text names its source:
 |---|---|---|
 | sign-off | the sign-off runs named under Sign-off results, from which every table there is generated | core extracted, bias and decoupling from schematics |
 | pad sweep | `make pad-allowance` on commit 542106d | as sign-off |
-| two-tone | `make two-tone`, recorded in `doc/linearity.rst` at commit c466bbd | as sign-off |
+| two-tone | `make two-tone`, recorded in `doc/linearity.rst` at commit f4a412b | as sign-off |
 | blocker records | `make model-records`, recorded in `doc/blockers.rst` | model, with transistor points as sign-off |
 | design notes | `.ac` at tt in `doc/design.rst`, commit 58e2423 | schematic |
 
@@ -210,11 +210,11 @@ the same run (two-tone).
 
 | Corner | IM2 at the input, dBm | IIP2, two tones, dBm | IIP2, `iip2_diag` fit, dBm |
 |---|---|---|---|
-| tt | -90.0 | +34.0 | +28.6 |
-| ss_cold, for information | -73.2 | +17.2 | +17.3 |
+| tt | -90.2 | +34.2 | +28.5 |
+| ss_cold, for information | -72.6 | +16.6 | +17.3 |
 
-At tt the two-tone figure lies 5.4 dB above the fit, and at ss_cold the two
-agree within 0.1 dB.
+At tt the two-tone figure lies 5.7 dB above the fit, and at ss_cold 0.7 dB
+below it.
 
 ### IIP3
 
@@ -299,7 +299,7 @@ gm2 null (Section 4.1.4).
 | Supply current or power | 9.3 mA at 1 V | 14.68 mW | |
 | S11 | -13.3 dB at 1 GHz | -11.22 dB | -8.28 dB |
 | NF | 1.62 dB at 1 GHz | 2.52 dB | 3.22 dB |
-| IIP2, two tones | +16.2 dBm | +34.0 dBm | +17.2 dBm (ss_cold, the only other corner run) |
+| IIP2, two tones | +16.2 dBm | +34.2 dBm | +16.6 dBm (ss_cold, the only other corner run) |
 | IIP3 | -4.3 dBm | -7.61 dBm | |
 | Gain control | 0, -6 and -12 dB | none | |
 
