@@ -14,8 +14,8 @@ C {devices/iopin.sym} -660 -160 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -660 -120 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=P1
 L=0.15
-W=100
-nf=20
+W=50
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -36,8 +36,8 @@ N 20 0 130 0 {lab=vdd}
 C {devices/lab_pin.sym} 130 0 0 1 {name=l4 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=PC1
 L=0.15
-W=70
-nf=14
+W=35
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -58,8 +58,8 @@ N 20 250 130 250 {lab=vdd}
 C {devices/lab_pin.sym} 130 250 0 1 {name=l8 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=NC1
 L=0.15
-W=40
-nf=8
+W=20
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -80,8 +80,8 @@ N 20 500 130 500 {lab=vss}
 C {devices/lab_pin.sym} 130 500 0 1 {name=l12 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=N1
 L=0.18
-W=20
-nf=4
+W=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -100,33 +100,121 @@ N -20 750 -40 750 {lab=in}
 C {devices/lab_pin.sym} -40 750 0 0 {name=l15 lab=in}
 N 20 750 130 750 {lab=vss}
 C {devices/lab_pin.sym} 130 750 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_2.sym} -600 0 0 0 {name=C1 model=cap_mim_m3_2 W=26.1 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=P2
+L=0.15
+W=50
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 320 -30 320 -50 {lab=vdd}
+C {devices/lab_pin.sym} 320 -50 0 1 {name=l17 lab=vdd}
+N 320 30 320 50 {lab=pc2}
+C {devices/lab_pin.sym} 320 50 0 1 {name=l18 lab=pc2}
+N 280 0 260 0 {lab=gp}
+C {devices/lab_pin.sym} 260 0 0 0 {name=l19 lab=gp}
+N 320 0 430 0 {lab=vdd}
+C {devices/lab_pin.sym} 430 0 0 1 {name=l20 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 250 0 0 {name=PC2
+L=0.15
+W=35
+nf=7
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 320 220 320 200 {lab=pc2}
+C {devices/lab_pin.sym} 320 200 0 1 {name=l21 lab=pc2}
+N 320 280 320 300 {lab=out}
+C {devices/lab_pin.sym} 320 300 0 1 {name=l22 lab=out}
+N 280 250 260 250 {lab=vcasp}
+C {devices/lab_pin.sym} 260 250 0 0 {name=l23 lab=vcasp}
+N 320 250 430 250 {lab=vdd}
+C {devices/lab_pin.sym} 430 250 0 1 {name=l24 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=NC2
+L=0.15
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 320 470 320 450 {lab=out}
+C {devices/lab_pin.sym} 320 450 0 1 {name=l25 lab=out}
+N 320 530 320 550 {lab=nc2}
+C {devices/lab_pin.sym} 320 550 0 1 {name=l26 lab=nc2}
+N 280 500 260 500 {lab=vcasn}
+C {devices/lab_pin.sym} 260 500 0 0 {name=l27 lab=vcasn}
+N 320 500 430 500 {lab=vss}
+C {devices/lab_pin.sym} 430 500 0 1 {name=l28 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 750 0 0 {name=N2
+L=0.18
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 320 720 320 700 {lab=nc2}
+C {devices/lab_pin.sym} 320 700 0 1 {name=l29 lab=nc2}
+N 320 780 320 800 {lab=vss}
+C {devices/lab_pin.sym} 320 800 0 1 {name=l30 lab=vss}
+N 280 750 260 750 {lab=in}
+C {devices/lab_pin.sym} 260 750 0 0 {name=l31 lab=in}
+N 320 750 430 750 {lab=vss}
+C {devices/lab_pin.sym} 430 750 0 1 {name=l32 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -600 0 0 0 {name=C1 model=cap_mim_m3_1 W=26.1 L=30 MF=1 spiceprefix=X}
 N -600 -30 -600 -50 {lab=in}
-C {devices/lab_pin.sym} -600 -50 0 1 {name=l17 lab=in}
+C {devices/lab_pin.sym} -600 -50 0 1 {name=l33 lab=in}
 N -600 30 -600 50 {lab=gp}
-C {devices/lab_pin.sym} -600 50 0 1 {name=l18 lab=gp}
+C {devices/lab_pin.sym} -600 50 0 1 {name=l34 lab=gp}
 C {sky130_fd_pr/res_high_po_0p35.sym} -900 0 0 0 {name=R1
 L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 N -900 -30 -900 -50 {lab=pb}
-C {devices/lab_pin.sym} -900 -50 0 1 {name=l19 lab=pb}
+C {devices/lab_pin.sym} -900 -50 0 1 {name=l35 lab=pb}
 N -900 30 -900 50 {lab=gp}
-C {devices/lab_pin.sym} -900 50 0 1 {name=l20 lab=gp}
+C {devices/lab_pin.sym} -900 50 0 1 {name=l36 lab=gp}
 N -920 0 -940 0 {lab=vss}
-C {devices/lab_pin.sym} -940 0 0 0 {name=l21 lab=vss}
+C {devices/lab_pin.sym} -940 0 0 0 {name=l37 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 500 0 0 {name=RS
 L=54
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 N 600 470 600 450 {lab=out}
-C {devices/lab_pin.sym} 600 450 0 1 {name=l22 lab=out}
+C {devices/lab_pin.sym} 600 450 0 1 {name=l38 lab=out}
 N 600 530 600 550 {lab=sense}
-C {devices/lab_pin.sym} 600 550 0 1 {name=l23 lab=sense}
+C {devices/lab_pin.sym} 600 550 0 1 {name=l39 lab=sense}
 N 580 500 560 500 {lab=vss}
-C {devices/lab_pin.sym} 560 500 0 0 {name=l24 lab=vss}
+C {devices/lab_pin.sym} 560 500 0 0 {name=l40 lab=vss}
 T {PMOS unit, its width sets the g2 null} -20 70 0 0 0.3 0.3 {}
 T {cascode on vcasp} -20 320 0 0 0.3 0.3 {}
 T {cascode on vcasn} -20 570 0 0 0.3 0.3 {}
