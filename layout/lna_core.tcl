@@ -92,6 +92,7 @@ proc res_end_to_track {end y x_edge {width 0.3}} {
 }
 
 proc draw_lna_res {} {
+    global res_geometry
     load lna_res
 
     # DEVICES
@@ -178,6 +179,7 @@ proc draw_lna_res {} {
     foreach net {pb_inv pb_a pb_b sense_a sense_b vss} {
         core_port $net metal2 [expr {$right - 0.5}] [expr {$track($net) - 0.15}] $right [expr {$track($net) + 0.15}]
     }
+    set res_geometry [dict create rfin $rfin_y]
     save lna_res
 }
 
@@ -206,26 +208,37 @@ proc core_hline {layer x0 x1 y {width 0.3}} {
 }
 
 proc draw_lna_core {} {
+    global row_geometry res_geometry
     draw_lna_sw
     draw_lna_row
     draw_lna_res
     load lna_core
 
     # PLACEMENT
-    set row_x 10.0
+    # The channel and the resistor array follow the width of lna_row.
+    set row_x 4.0
     set row_y 104.0
-    set res_x 224.0
+    set row_right [expr {$row_x + [dict get $row_geometry width]}]
+    set row_top [expr {$row_y + [dict get $row_geometry height]}]
+    set res_x [expr {$row_right + 15.0}]
     set res_y 111.0
-    set right 248.0
+    set right [expr {$res_x + 24.0}]
     set bottom -3.5
     core_place lna_sw 0 0
     core_place lna_row $row_x $row_y
     core_place lna_res $res_x $res_y
+    foreach net {x vcasn vcasp gp_inv gp_a gp_b} {
+        set row_track($net) [expr {$row_y + [dict get $row_geometry tracks $net] + 0.25}]
+    }
 
     # STAGE OUTPUTS TO THE OUTPUT CAPACITORS
     # Each output riser of lna_row runs down to the met4 top-plate strip of its half of lna_sw.
-    set ip_x [expr {$row_x + 94.0}]
-    set in_x [expr {$row_x + 128.2}]
+    set ip_x [expr {$row_x + [dict get $row_geometry ip]}]
+    set in_x [expr {$row_x + [dict get $row_geometry in]}]
+    set middle [expr {[lna_sw_width] / 2.0}]
+    if {$ip_x > $middle - 2.0 || $in_x < $middle + 2.0} {
+        error "output drops at $ip_x and $in_x miss their halves of lna_sw"
+    }
     foreach x [list $ip_x $in_x] {
         core_paint metal2 [expr {$x - 0.25}] 95.3 [expr {$x + 0.25}] $row_y
         core_via via2 $x 95.5
@@ -234,37 +247,24 @@ proc draw_lna_core {} {
 
     # RFIN
     # From the port on the left edge along the gap, up the first channel column to Rf.
-    set column(rfin) 216.5
-    set column(x) 217.5
-    set column(gp_inv) 218.5
-    set column(gp_a) 219.5
-    set column(gp_b) 220.5
-    set column(ip) 221.5
-    set column(in) 222.3
+    set column(rfin) [expr {$row_right + 7.5}]
+    set column(x) [expr {$row_right + 8.5}]
+    set column(gp_inv) [expr {$row_right + 9.5}]
+    set column(gp_a) [expr {$row_right + 10.5}]
+    set column(gp_b) [expr {$row_right + 11.5}]
+    set column(ip) [expr {$row_right + 12.5}]
+    set column(in) [expr {$row_right + 13.3}]
     core_paint metal3 0 102.0 [expr {$column(rfin) + 0.2}] 103.0
     core_paint metal3 $row_x 102.0 [expr {$row_x + 1.2}] [expr {$row_y + 2.0}]
-    set rfin_y [expr {$res_y + 10.695}]
+    set rfin_y [expr {$res_y + [dict get $res_geometry rfin]}]
     core_paint metal3 [expr {$column(rfin) - 0.2}] 102.0 [expr {$column(rfin) + 0.2}] [expr {$rfin_y + 0.2}]
     core_via via2 $column(rfin) $rfin_y
     core_hline metal2 $column(rfin) [expr {$res_x - 0.5}] $rfin_y
 
-    # The top plates of the inverter's and gmB's coupling capacitors come out of the top of lna_row
-    # on met5 bars, which a bus above the row joins and leads down the left edge to rfin.
-    set bus_y [expr {$row_y + 65.0}]
-    foreach x0 {0.5 35.7 70.9 105.5 140.1} {
-        core_paint metal5 [expr {$row_x + $x0 + 4.0}] [expr {$row_y + 62.0}] [expr {$row_x + $x0 + 6.0}] [expr {$bus_y + 1.6}]
-    }
-    core_paint metal5 2.0 $bus_y [expr {$row_x + 146.1}] [expr {$bus_y + 1.6}]
-    core_paint metal5 2.0 100.3 4.0 [expr {$bus_y + 1.6}]
-    core_paint metal4 1.8 100.4 4.2 103.2
-    core_paint via4 2.41 100.7 3.59 101.88
-    core_paint via3 2.84 102.34 3.16 102.66
-
     # ROW TO RESISTOR ARRAY
-    set row_right [expr {$row_x + 199.0}]
     set res_left [expr {$res_x - 0.5}]
-    foreach net {x gp_inv gp_a gp_b} from {11.45 37.75 39.25 40.75} to {-1.2 25.6 26.4 27.2} {
-        set y0 [expr {$row_y + $from}]
+    foreach net {x gp_inv gp_a gp_b} to {-1.2 25.6 26.4 27.2} {
+        set y0 $row_track($net)
         set y1 [expr {$res_y + $to}]
         core_hline metal2 [expr {$row_right - 0.5}] $column($net) $y0
         core_column $column($net) $y0 $y1
@@ -289,8 +289,8 @@ proc draw_lna_core {} {
     core_hline metal2 $column(in) $res_left $in_top
 
     # CASCODE GATES TO THE RIGHT EDGE
-    foreach net {vcasn vcasp} from {13.05 36.25} {
-        set y [expr {$row_y + $from}]
+    foreach net {vcasn vcasp} {
+        set y $row_track($net)
         core_hline metal2 [expr {$row_right - 0.5}] $right $y
         set port_y($net) $y
     }
@@ -311,7 +311,7 @@ proc draw_lna_core {} {
         core_paint metal2 $x0 $bottom $x1 1.0
         core_port $net metal2 $x0 $bottom $x1 [expr {$bottom + 1.0}]
     }
-    core_port vdd metal2 $row_x [expr {$row_y + 61.8}] $row_right [expr {$row_y + 63.0}]
+    core_port vdd metal2 $row_x [expr {$row_top - 1.2}] $row_right $row_top
     foreach net {vcasn vcasp} {
         core_port $net metal2 [expr {$right - 0.5}] [expr {$port_y($net) - 0.15}] $right [expr {$port_y($net) + 0.15}]
     }
@@ -333,7 +333,7 @@ proc draw_lna_core {} {
 
     # The switch sources behind the output capacitors, on patches over the bottom-plate sheets of
     # lna_sw, where a bench can feed the switches a DC current.
-    foreach {net x} [list xsw_swp 20.0 xsw_swn [expr {$right - 20.0}]] {
+    foreach {net x} [list xsw_swp 20.0 xsw_swn [expr {[lna_sw_width] - 20.0}]] {
         core_paint metal3 [expr {$x - 0.3}] 49.7 [expr {$x + 0.3}] 50.3
         box ${x}um 50um ${x}um 50um
         label $net FreeSans 0.3um 0 0 0 c metal3

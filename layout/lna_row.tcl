@@ -1,3 +1,15 @@
+# SIZES
+# Column kinds of the matched row: B a gmB unit, A a gmA half unit, D a dummy.
+set row_kinds {D B B B B A B B A B B B B D}
+# Fingers of 5 um in the n, nc, pc and p rows, and the gate length of each row.
+set row_fingers [dict create B {4 8 14 20} A {2 4 7 10} D {4 8 14 20}]
+set row_lengths {0.18 0.15 0.15 0.15}
+set inverter_n_units 4
+set inverter_n_fingers 4
+set inverter_p_fingers 80
+# Coupling capacitors of each stage: count, width and length of one cap_mim_m3_1.
+set coupling_caps [dict create inv {4 30 30} b {6 29.4 29.4} a {1 26.1 30}]
+
 # PLACEMENT HELPERS
 
 proc row_um {value} {
@@ -7,6 +19,21 @@ proc row_um {value} {
 proc row_rect {layer x0 y0 x1 y1} {
     box [row_um $x0] [row_um $y0] [row_um $x1] [row_um $y1]
     paint $layer
+}
+
+# A contact centred on (x, y) with its own pads on both layers.
+proc row_via {via x y} {
+    switch $via {
+        via1 {set cut 0.26; set pads {metal1 0.38 metal2 0.38}}
+        via2 {set cut 0.28; set pads {metal2 0.40 metal3 0.40}}
+        via3 {set cut 0.32; set pads {metal3 0.50 metal4 0.50}}
+    }
+    foreach {layer size} $pads {
+        set h [expr {$size / 2.0}]
+        row_rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+    set h [expr {$cut / 2.0}]
+    row_rect $via [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
 # gencell drops the instance at the box corner. Moving it by half its bounding box puts the
@@ -26,11 +53,16 @@ proc row_mos {name model length fingers x y} {
     row_place $name $x $y
 }
 
-proc row_cap {name size x0 y0 {length ""}} {
-    if {$length eq ""} {set length $size}
+# A met3/met4 MIM with the lower-left corner of its met3 at (x0, y0). The met3 is w + 1.86 by
+# l + 0.4, capm starts 0.2 in from its left and lower edges, and the bottom-plate via strip is on
+# the right, or on the left when flipped.
+proc row_cap {name w l x0 y0 flip} {
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_2 $name w $size l $length nx 1 ny 1
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l nx 1 ny 1
     select cell $name
+    if {$flip} {
+        sideways
+    }
     move to [row_um $x0] [row_um $y0]
     select clear
 }
@@ -57,15 +89,16 @@ proc row_pad {type} {
 proc row_gate {type x y fingers} {
     set pad [row_pad $type]
     set left [expr {[row_strip $x $fingers 0] - 0.7}]
-    set top_end [expr {[row_finger $x $fingers [expr {$fingers - 1}]] + 0.145}]
-    set bottom_end [expr {[row_finger $x $fingers [expr {$fingers - 2}]] + 0.145}]
+    set last_odd [expr {$fingers % 2 == 0 ? $fingers - 1 : $fingers - 2}]
+    set last_even [expr {$fingers % 2 == 0 ? $fingers - 2 : $fingers - 1}]
+    set top_end [expr {[row_finger $x $fingers $last_odd] + 0.145}]
+    set bottom_end [expr {[row_finger $x $fingers $last_even] + 0.145}]
     row_rect metal1 $left [expr {$y + $pad}] $top_end [expr {$y + $pad + 0.5}]
     row_rect metal1 $left [expr {$y - $pad - 0.5}] $bottom_end [expr {$y - $pad}]
     row_rect metal1 $left [expr {$y - $pad - 0.5}] [expr {$left + 0.4}] [expr {$y + $pad + 0.5}]
 }
 
-# Strips of one parity (0 even, 1 odd) go to a met2 strap over the upper or lower half. Straps
-# of the output nodes are kept shallow because the capacitor bottom plates lie right above them.
+# Strips of one parity (0 even, 1 odd) go to a met2 strap over the upper or lower half.
 proc row_strap {x y fingers parity side {depth 2.2}} {
     if {$side eq "up"} {
         set strap0 [expr {$y + 0.3}]; set strap1 [expr {$y + 0.3 + $depth}]
@@ -108,43 +141,62 @@ proc row_label {name layer x0 y0 x1 y1} {
 }
 
 proc draw_lna_row {} {
+    global row_kinds row_fingers row_lengths inverter_n_units inverter_n_fingers inverter_p_fingers
+    global coupling_caps row_geometry
     load lna_row
     box 0 0 0 0
 
     # FLOORPLAN
-    set width 199.0
+    # The inverter sits left of the matched row; its centre and the row's start follow from the
+    # PMOS width and the NMOS unit count.
     set height 63.0
     set pitch 11.4
-    set row_start 37.0
-    set right_via 196.0
-    set ring_right 197.0
-    set kinds {D B B B B B A B B B B B B D}
+    set n_spacing 5.0
+    set p_half [expr {$inverter_p_fingers * 0.24}]
+    set n_span [expr {($inverter_n_units - 1) * $n_spacing / 2.0}]
+    set inverter [expr {2.8 + max($p_half + 1.8, $n_span + 3.5)}]
+    set row_start [expr {$inverter + max($p_half + 1.23, $n_span + 3.0) + 2.37}]
+    set count [llength $row_kinds]
+    set right_via [expr {$row_start + $count * $pitch - 0.6}]
+    set ring_right [expr {$right_via + 1.0}]
+    set width [expr {$ring_right + 3.0}]
+
     set columns {}
-    for {set column 0} {$column < 14} {incr column} {
-        lappend columns [expr {$row_start + ($column + 0.5) * $pitch}]
+    set units {}
+    set b_columns {}
+    set a_columns {}
+    for {set column 0} {$column < $count} {incr column} {
+        set x [expr {$row_start + ($column + 0.5) * $pitch}]
+        lappend columns $x
+        switch [lindex $row_kinds $column] {
+            B {lappend b_columns $x; lappend units $x}
+            A {lappend a_columns $x; lappend units $x}
+        }
     }
-    set first_b [lindex $columns 1]
-    set last_b [lindex $columns 12]
-    set column_a [lindex $columns 6]
+    set first_unit [lindex $units 0]
+    set first_b [lindex $b_columns 0]
+    set last_b [lindex $b_columns end]
+    set first_a [lindex $a_columns 0]
+    set last_a [lindex $a_columns end]
 
     set y_n 7.0
     set y_nc 17.3
     set y_pc 31.8
     set y_p 45.5
-    set inverter 19.0
-    set ip_drop [expr {$row_start + 5 * $pitch}]
-    set in_drop [expr {$row_start + 8 * $pitch}]
+    # ip drops left of the first A column and in right of the last, between unit columns.
+    set ip_drop [expr {$first_a - $pitch / 2.0}]
+    set in_drop [expr {$last_a + $pitch / 2.0}]
 
     # Horizontal met1 tracks: name, y0, x0, x1.
     set tracks [dict create \
         rfin   [list 2.4  0.2 [expr {$last_b + 1.0}]] \
         x      [list 11.2 0.2 [expr {$right_via + 0.4}]] \
-        vcasn  [list 12.8 [expr {$first_b - 2.5}] [expr {$right_via + 0.4}]] \
+        vcasn  [list 12.8 [expr {$first_unit - 2.5}] [expr {$right_via + 0.4}]] \
         in     [list 21.6 [expr {$first_b - 2.0}] [expr {$last_b + 2.0}]] \
-        ip     [list 23.2 [expr {$ip_drop - 0.3}] [expr {$column_a + 2.0}]] \
-        vcasp  [list 36.0 [expr {$first_b - 3.6}] [expr {$right_via + 0.4}]] \
+        ip     [list 23.2 [expr {$ip_drop - 0.3}] [expr {$last_a + 2.0}]] \
+        vcasp  [list 36.0 [expr {$first_unit - 3.6}] [expr {$right_via + 0.4}]] \
         gp_inv [list 37.5 [expr {$inverter - 0.3}] [expr {$right_via + 0.4}]] \
-        gp_a   [list 39.0 [expr {$column_a - 5.6}] [expr {$right_via + 0.4}]] \
+        gp_a   [list 39.0 [expr {$first_a - 5.6}] [expr {$right_via + 0.4}]] \
         gp_b   [list 40.5 [expr {$first_b - 0.5}] [expr {$right_via + 0.4}]]]
 
     # RAILS AND GUARD RINGS
@@ -192,30 +244,34 @@ proc draw_lna_row {} {
     }
 
     # MATCHED ROW
-    # gmA sits in the middle of the eleven gmB units, so a gradient along the row shifts both
-    # stages alike and the gmB/gmA ratio holds. The end columns are dummies only.
-    set unit 0
-    for {set column 0} {$column < 14} {incr column} {
+    # gmA's two halves stand symmetric about the middle of the gmB units, so a gradient along
+    # the row shifts both stages alike and the gmB/gmA ratio holds. The end columns are dummies.
+    lassign $row_lengths l_n l_nc l_pc l_p
+    set b_unit 0
+    set a_unit 0
+    for {set column 0} {$column < $count} {incr column} {
         set x [lindex $columns $column]
-        set kind [lindex $kinds $column]
+        set kind [lindex $row_kinds $column]
         if {$kind eq "B"} {
-            incr unit
-            set prefix b$unit
+            incr b_unit
+            set prefix b$b_unit
         } elseif {$kind eq "A"} {
-            set prefix a
+            incr a_unit
+            set prefix a$a_unit
         } else {
             set prefix dummy$column
         }
-        row_mos ${prefix}_xn sky130_fd_pr__nfet_01v8 0.18 4 $x $y_n
-        row_mos ${prefix}_xnc sky130_fd_pr__nfet_01v8 0.15 8 $x $y_nc
-        row_mos ${prefix}_xpc sky130_fd_pr__pfet_01v8 0.15 14 $x $y_pc
-        row_mos ${prefix}_xp sky130_fd_pr__pfet_01v8 0.15 20 $x $y_p
+        lassign [dict get $row_fingers $kind] f_n f_nc f_pc f_p
+        row_mos ${prefix}_xn sky130_fd_pr__nfet_01v8 $l_n $f_n $x $y_n
+        row_mos ${prefix}_xnc sky130_fd_pr__nfet_01v8 $l_nc $f_nc $x $y_nc
+        row_mos ${prefix}_xpc sky130_fd_pr__pfet_01v8 $l_pc $f_pc $x $y_pc
+        row_mos ${prefix}_xp sky130_fd_pr__pfet_01v8 $l_p $f_p $x $y_p
 
         if {$kind eq "D"} {
-            row_dummy n $x $y_n 4 down
-            row_dummy n $x $y_nc 8 down
-            row_dummy p $x $y_pc 14 up
-            row_dummy p $x $y_p 20 up
+            row_dummy n $x $y_n $f_n down
+            row_dummy n $x $y_nc $f_nc down
+            row_dummy p $x $y_pc $f_pc up
+            row_dummy p $x $y_p $f_p up
             row_rect metal2 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] [expr {$y_nc - 0.3}]
             row_rect via1 [expr {$x - 0.9}] 0.3 [expr {$x + 0.9}] 0.9
             row_rect metal2 [expr {$x - 1.0}] [expr {$y_pc + 0.3}] [expr {$x + 1.0}] $height
@@ -223,30 +279,31 @@ proc draw_lna_row {} {
             continue
         }
 
-        foreach {type y fingers} [list n $y_n 4 n $y_nc 8 p $y_pc 14 p $y_p 20] {
+        foreach {type y fingers} [list n $y_n $f_n n $y_nc $f_nc p $y_pc $f_pc p $y_p $f_p] {
             row_gate $type $x $y $fingers
         }
 
         # Source and drain straps, and the plates that join them up the column.
-        row_strap $x $y_n 4 0 down
-        row_strap $x $y_n 4 1 up
-        row_strap $x $y_nc 8 0 down
-        row_strap $x $y_nc 8 1 up 1.0
-        row_strap $x $y_pc 14 1 down 1.0
-        row_strap $x $y_pc 14 0 up
-        row_strap $x $y_p 20 1 down
-        row_strap $x $y_p 20 0 up
-        set half_n [row_half 4]
-        set half_nc [row_half 8]
-        set half_pc [row_half 14]
-        set half_p [row_half 20]
+        row_strap $x $y_n $f_n 0 down
+        row_strap $x $y_n $f_n 1 up
+        row_strap $x $y_nc $f_nc 0 down
+        row_strap $x $y_nc $f_nc 1 up 1.0
+        row_strap $x $y_pc $f_pc 1 down 1.0
+        row_strap $x $y_pc $f_pc 0 up
+        row_strap $x $y_p $f_p 1 down
+        row_strap $x $y_p $f_p 0 up
+        set half_n [row_half $f_n]
+        set half_pc [row_half $f_pc]
+        set half_p [row_half $f_p]
+        set reach_n [expr {min(0.9, $half_n - 0.2)}]
+        set reach_p [expr {min(4.5, $half_p - 0.4)}]
         row_rect metal2 [expr {$x - $half_n}] 0 [expr {$x + $half_n}] [expr {$y_n - 0.3}]
-        row_rect via1 [expr {$x - 0.9}] 0.3 [expr {$x + 0.9}] 0.9
+        row_rect via1 [expr {$x - $reach_n}] 0.3 [expr {$x + $reach_n}] 0.9
         row_rect metal2 [expr {$x - $half_n}] [expr {$y_n + 0.3}] [expr {$x + $half_n}] [expr {$y_nc - 0.3}]
         row_rect metal2 [expr {$x - 0.5}] [expr {$y_nc + 0.3}] [expr {$x + 0.5}] [expr {$y_pc - 0.3}]
         row_rect metal2 [expr {$x - $half_pc}] [expr {$y_pc + 0.3}] [expr {$x + $half_pc}] [expr {$y_p - 0.3}]
         row_rect metal2 [expr {$x - $half_p}] [expr {$y_p + 0.3}] [expr {$x + $half_p}] $height
-        row_rect via1 [expr {$x - 4.5}] [expr {$height - 0.9}] [expr {$x + 4.5}] [expr {$height - 0.3}]
+        row_rect via1 [expr {$x - $reach_p}] [expr {$height - 0.9}] [expr {$x + $reach_p}] [expr {$height - 0.3}]
 
         # Output onto its track.
         if {$kind eq "B"} {set out in} else {set out ip}
@@ -269,7 +326,7 @@ proc draw_lna_row {} {
             set x_y [lindex [dict get $tracks x] 0]
             row_rect metal1 [expr {$x - 0.25}] [expr {$y_n + 2.66}] [expr {$x + 0.25}] [expr {$x_y + 0.1}]
             # gp_a lies under gp_b, so the gate drops on met2 at the link to cross it.
-            set link [expr {[row_strip $x 20 0] - 0.7}]
+            set link [expr {[row_strip $x $f_p 0] - 0.7}]
             set gp_y [lindex [dict get $tracks gp_a] 0]
             row_rect metal1 $link [expr {$y_p - 3.7}] [expr {$link + 0.4}] [expr {$y_p - 2.705}]
             row_rect via1 [expr {$link + 0.07}] [expr {$y_p - 3.65}] [expr {$link + 0.33}] [expr {$y_p - 3.35}]
@@ -279,27 +336,31 @@ proc draw_lna_row {} {
     }
 
     # INVERTER
-    # XM5 shares the PMOS row height and XM1..3 the input row, left of the matched row, so the
+    # XM5 shares the PMOS row height and XM1..4 the input row, left of the matched row, so the
     # wells and rings are common; each group has a dummy at both ends.
-    row_mos inv_xm5 sky130_fd_pr__pfet_01v8 0.18 60 $inverter $y_p
-    row_mos inv_dummy_p1 sky130_fd_pr__pfet_01v8 0.18 2 [expr {$inverter - 16.2}] $y_p
-    row_mos inv_dummy_p2 sky130_fd_pr__pfet_01v8 0.18 2 [expr {$inverter + 15.63}] $y_p
-    set inverter_n [list [expr {$inverter - 5.0}] [expr {$inverter}] [expr {$inverter + 5.0}]]
-    set index 0
-    foreach x $inverter_n {
-        incr index
-        row_mos inv_xm$index sky130_fd_pr__nfet_01v8 0.18 4 $x $y_n
+    set p_left [expr {$inverter - $p_half - 1.8}]
+    set p_right [expr {$inverter + $p_half + 1.23}]
+    row_mos inv_xm5 sky130_fd_pr__pfet_01v8 0.18 $inverter_p_fingers $inverter $y_p
+    row_mos inv_dummy_p1 sky130_fd_pr__pfet_01v8 0.18 2 $p_left $y_p
+    row_mos inv_dummy_p2 sky130_fd_pr__pfet_01v8 0.18 2 $p_right $y_p
+    set inverter_n {}
+    for {set index 0} {$index < $inverter_n_units} {incr index} {
+        set x [expr {$inverter - $n_span + $index * $n_spacing}]
+        lappend inverter_n $x
+        row_mos inv_xm[expr {$index + 1}] sky130_fd_pr__nfet_01v8 0.18 $inverter_n_fingers $x $y_n
     }
-    row_mos inv_dummy_n1 sky130_fd_pr__nfet_01v8 0.18 4 [expr {$inverter - 8.5}] $y_n
-    row_mos inv_dummy_n2 sky130_fd_pr__nfet_01v8 0.18 4 [expr {$inverter + 8.0}] $y_n
+    set n_left [expr {[lindex $inverter_n 0] - 3.5}]
+    set n_right [expr {[lindex $inverter_n end] + 3.0}]
+    row_mos inv_dummy_n1 sky130_fd_pr__nfet_01v8 0.18 $inverter_n_fingers $n_left $y_n
+    row_mos inv_dummy_n2 sky130_fd_pr__nfet_01v8 0.18 $inverter_n_fingers $n_right $y_n
 
-    foreach x [list [expr {$inverter - 16.2}] [expr {$inverter + 15.63}]] {
+    foreach x [list $p_left $p_right] {
         row_dummy p $x $y_p 2 up
         row_rect metal2 [expr {$x - 0.5}] [expr {$y_p + 0.3}] [expr {$x + 0.5}] $height
         row_rect via1 [expr {$x - 0.4}] [expr {$height - 0.9}] [expr {$x + 0.4}] [expr {$height - 0.3}]
     }
-    foreach x [list [expr {$inverter - 8.5}] [expr {$inverter + 8.0}]] {
-        row_dummy n $x $y_n 4 down
+    foreach x [list $n_left $n_right] {
+        row_dummy n $x $y_n $inverter_n_fingers down
         row_rect metal2 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] [expr {$y_n - 0.3}]
         row_rect via1 [expr {$x - 0.9}] 0.3 [expr {$x + 0.9}] 0.9
     }
@@ -307,31 +368,29 @@ proc draw_lna_row {} {
     set x_y [lindex [dict get $tracks x] 0]
     set gp_y [lindex [dict get $tracks gp_inv] 0]
     set rfin_y [lindex [dict get $tracks rfin] 0]
-    row_gate p $inverter $y_p 60
-    row_strap $inverter $y_p 60 0 up
-    row_strap $inverter $y_p 60 1 down 1.2
-    set half [row_half 60]
+    row_gate p $inverter $y_p $inverter_p_fingers
+    row_strap $inverter $y_p $inverter_p_fingers 0 up
+    row_strap $inverter $y_p $inverter_p_fingers 1 down 1.2
+    set half [row_half $inverter_p_fingers]
     row_rect metal2 [expr {$inverter - $half}] [expr {$y_p + 0.3}] [expr {$inverter + $half}] $height
-    row_rect via1 [expr {$inverter - 14.0}] [expr {$height - 0.9}] [expr {$inverter + 14.0}] [expr {$height - 0.3}]
-    # A narrow riser keeps x from coupling to the gp_inv plates above it; 2.5 um still carries the
-    # inverter current.
+    row_rect via1 [expr {$inverter - $half + 0.4}] [expr {$height - 0.9}] [expr {$inverter + $half - 0.4}] [expr {$height - 0.3}]
+    # A narrow riser keeps x short; 2.5 um still carries the inverter current.
     row_rect metal2 [expr {$inverter - 1.25}] $x_y [expr {$inverter + 1.25}] [expr {$y_p - 0.3}]
     row_rect via1 [expr {$inverter - 1.1}] [expr {$x_y + 0.1}] [expr {$inverter + 1.1}] [expr {$x_y + 0.4}]
     row_rect metal1 [expr {$inverter - 0.25}] [expr {$gp_y + 0.4}] [expr {$inverter + 0.25}] [expr {$y_p - 2.705}]
 
+    set half [row_half $inverter_n_fingers]
     foreach x $inverter_n {
-        row_gate n $x $y_n 4
-        row_strap $x $y_n 4 0 down
-        row_strap $x $y_n 4 1 up
-        set half [row_half 4]
+        row_gate n $x $y_n $inverter_n_fingers
+        row_strap $x $y_n $inverter_n_fingers 0 down
+        row_strap $x $y_n $inverter_n_fingers 1 up
         row_rect metal2 [expr {$x - $half}] 0 [expr {$x + $half}] [expr {$y_n - 0.3}]
         row_rect via1 [expr {$x - 0.9}] 0.3 [expr {$x + 0.9}] 0.9
         row_rect via1 [expr {$x - 0.9}] [expr {$x_y + 0.1}] [expr {$x + 0.9}] [expr {$x_y + 0.4}]
         row_rect metal1 [expr {$x - 0.25}] [expr {$rfin_y + 0.4}] [expr {$x + 0.25}] [expr {$y_n - 2.66}]
     }
 
-    # One met2 plate joins the drains of XM1..3, so their current does not run along the x track.
-    set half [row_half 4]
+    # One met2 plate joins the NMOS drains, so their current does not run along the x track.
     row_rect metal2 [expr {[lindex $inverter_n 0] - $half}] [expr {$y_n + 0.3}] \
         [expr {[lindex $inverter_n end] + $half}] [expr {$x_y + 0.5}]
 
@@ -353,67 +412,113 @@ proc draw_lna_row {} {
     row_rect via1 0.3 [expr {$x_y + 0.1}] 0.56 [expr {$x_y + 0.4}]
 
     # COUPLING CAPACITORS
-    # Two rows of squares: the inverter's four on the left over the inverter, gmB's six over the
-    # row, gmA's one at the right end next to its x and gp_a stubs. They are the met4/met5 MIM, so
-    # that the bottom plates on the PMOS gates sit 1.7 um above the met2 straps instead of 0.4 um.
-    # Each square's bottom plate also comes up to met5 on a strip along its right side.
-    set bottom_row 0.5
-    set top_row 32.1
-    set inverter_caps [list 0.5 35.7]
-    set b_caps [list 70.9 105.5 140.1]
-    set a_cap 174.7
-    # The inverter's squares are 0.6 um taller than gmB's, so its rows start lower to keep the
-    # 1.6 um between the bottom-plate strips across the row gap.
-    set index 0
-    foreach x0 $inverter_caps {
-        incr index
-        row_cap inv_xc$index 30 $x0 0.0
-        incr index
-        row_cap inv_xc$index 30 $x0 32.45
-    }
-    set index 0
-    foreach x0 $b_caps {
-        incr index
-        row_cap b_xc$index 29.4 $x0 $bottom_row
-        incr index
-        row_cap b_xc$index 29.4 $x0 [expr {$top_row + 0.6}]
-    }
-    # gmA's is wider than the squares and overhangs the right edge, where lna_core leaves room.
-    row_cap a_xc1 26.1 $a_cap $top_row 30
+    # A bank above the row, over field only: no row wiring lies under a bottom plate, which is
+    # the PMOS gate node. Each stage's caps stand in columns of two, their met3 joined into one
+    # sheet; inverter and gmB at the left, gmA at the right end next to the x riser.
+    set bank_y [expr {$height + 2.0}]
+    set column_gap 0.5
+    set row_gap 0.6
+    set group_gap 2.0
+    set riser_x [expr {$width - 1.0}]
+    set bank {}
+    set x0 1.5
+    foreach group {inv b a} {
+        lassign [dict get $coupling_caps $group] caps w l
+        set sheet_w [expr {$w + 1.86}]
+        set sheet_h [expr {$l + 0.4}]
+        set stacks [expr {($caps + 1) / 2}]
+        set group_w [expr {$stacks * $sheet_w + ($stacks - 1) * $column_gap}]
+        set top [expr {$bank_y + ($caps > 1 ? 2 * $sheet_h + $row_gap : $sheet_h)}]
+        if {$group eq "a"} {
+            set right [expr {$x0 - $group_gap}]
+            set x0 [expr {$riser_x - 3.0 - $group_w}]
+            if {$x0 < $right + $group_gap} {
+                error "gmA's coupling caps overlap gmB's"
+            }
+        }
+        dict set bank $group [list $x0 $group_w $stacks $sheet_w $sheet_h $top]
+        for {set index 0} {$index < $caps} {incr index} {
+            set cx [expr {$x0 + ($index / 2) * ($sheet_w + $column_gap)}]
+            set cy [expr {$bank_y + ($index % 2) * ($sheet_h + $row_gap)}]
+            row_cap ${group}_xc[expr {$index + 1}] $w $l $cx $cy [expr {$group eq "a"}]
+        }
 
-    # Bottom plates: each column's two squares are joined by a met4 bar across the row gap, with a
-    # via stack from the bar down to the gate track. The stacks stand between unit columns, clear
-    # of the device straps, and no met4 crosses a bottom-plate strip.
-    foreach {net x} [list gp_inv 27.0 gp_inv 36.5 gp_b 82.6 gp_b 116.8 gp_b 151.0] {
-        set y [lindex [dict get $tracks $net] 0]
-        row_rect metal4 [expr {$x - 0.5}] 30.2 [expr {$x + 0.5}] 33.2
-        row_rect metal3 [expr {$x - 0.3}] 31.15 [expr {$x + 0.3}] 31.85
-        row_rect via3 [expr {$x - 0.16}] 31.34 [expr {$x + 0.16}] 31.66
-        row_rect via2 [expr {$x - 0.14}] 31.36 [expr {$x + 0.14}] 31.64
-        row_rect metal2 [expr {$x - 0.25}] 31.25 [expr {$x + 0.25}] [expr {$y + 0.5}]
-        row_rect via1 [expr {$x - 0.13}] [expr {$y + 0.1}] [expr {$x + 0.13}] [expr {$y + 0.4}]
-    }
-    set gp_y [lindex [dict get $tracks gp_a] 0]
-    row_rect metal3 194.5 [expr {$gp_y - 0.2}] 204.0 [expr {$gp_y + 0.7}]
-    row_rect via2 197.5 [expr {$gp_y + 0.11}] 197.78 [expr {$gp_y + 0.39}]
-    row_rect via3 203.2 [expr {$gp_y + 0.09}] 203.52 [expr {$gp_y + 0.41}]
-
-    # Top plates: one met5 bar up each column from the lower square through the row gap and out
-    # of the top edge, where lna_core joins them. The bars keep 1.6 um from the bottom-plate strips.
-    foreach x0 [concat $inverter_caps $b_caps] {
-        row_rect metal5 [expr {$x0 + 4.0}] 10.0 [expr {$x0 + 6.0}] $height
+        # Bottom plates: the gaps between the caps are filled, so each stage's plates are one sheet.
+        set paired [expr {$caps / 2}]
+        if {$paired > 0} {
+            row_rect metal3 $x0 [expr {$bank_y + $sheet_h}] \
+                [expr {$x0 + $paired * $sheet_w + ($paired - 1) * $column_gap}] [expr {$bank_y + $sheet_h + $row_gap}]
+        }
+        for {set stack 0} {$stack + 1 < $stacks} {incr stack} {
+            set cx [expr {$x0 + $stack * ($sheet_w + $column_gap) + $sheet_w}]
+            set gap_top [expr {$bank_y + (2 * $stack + 3 < $caps ? 2 * $sheet_h + $row_gap : $sheet_h)}]
+            row_rect metal3 $cx $bank_y [expr {$cx + $column_gap}] $gap_top
+        }
+        set x0 [expr {$x0 + $group_w + $group_gap}]
     }
 
-    # gmA's top plate is x: a met5 bar down beside the square, then via4 and via3 to the x stub.
-    row_rect metal5 188.0 10.0 190.0 45.0
-    row_rect metal4 187.8 10.2 198.4 12.0
-    row_rect via4 188.41 10.51 189.59 11.69
-    row_rect metal3 195.9 10.7 198.9 12.2
-    row_rect via3 197.7 11.0 198.02 11.32
-    row_rect via2 196.9 [expr {$x_y + 0.11}] 197.18 [expr {$x_y + 0.39}]
+    # Gate drops: a met3 line from the bottom edge of each sheet down a gap between two columns
+    # of the row, then via2 and via1 onto the gate track. Each stack of caps takes the nearest
+    # column boundary that lies under its own sheet.
+    foreach {group net} {inv gp_inv b gp_b a gp_a} {
+        lassign [dict get $bank $group] x0 group_w stacks sheet_w
+        set track_y [expr {[lindex [dict get $tracks $net] 0] + 0.25}]
+        set drops {}
+        for {set stack 0} {$stack < $stacks} {incr stack} {
+            set centre [expr {$x0 + $stack * ($sheet_w + $column_gap) + $sheet_w / 2.0}]
+            set boundary [expr {round(($centre - $row_start) / $pitch)}]
+            set boundary [expr {max(0, min($count, $boundary))}]
+            set xb [expr {$row_start + $boundary * $pitch}]
+            if {$xb > $x0 + 1.0 && $xb < $x0 + $group_w - 1.0 && [lsearch $drops $xb] < 0} {
+                lappend drops $xb
+            }
+        }
+        if {[llength $drops] == 0} {
+            error "no column boundary under the $group coupling caps"
+        }
+        foreach xb $drops {
+            row_rect metal3 [expr {$xb - 0.2}] [expr {$track_y - 0.2}] [expr {$xb + 0.2}] [expr {$bank_y + 0.5}]
+            row_via via2 $xb $track_y
+            row_via via1 $xb $track_y
+        }
+        dict lappend bank $group $drops
+    }
+
+    # Top plates on rfin: a met4 strip up each stack to a bus along the top of the bank, and a
+    # riser down the left edge to the rfin island.
+    set bank_top 0.0
+    dict for {group geometry} $bank {
+        set bank_top [expr {max($bank_top, [lindex $geometry 5])}]
+    }
+    set bus_y0 [expr {$bank_top + 1.0}]
+    set bus_y1 [expr {$bus_y0 + 1.5}]
+    set bus_right 0.0
+    foreach group {inv b} {
+        lassign [dict get $bank $group] x0 group_w stacks sheet_w sheet_h
+        set w [lindex [dict get $coupling_caps $group] 1]
+        set l [lindex [dict get $coupling_caps $group] 2]
+        for {set stack 0} {$stack < $stacks} {incr stack} {
+            set centre [expr {$x0 + $stack * ($sheet_w + $column_gap) + $w / 2.0 + 0.2}]
+            row_rect metal4 [expr {$centre - 1.0}] [expr {$bank_y + $l - 1.0}] [expr {$centre + 1.0}] $bus_y1
+            set bus_right [expr {max($bus_right, $centre + 1.0)}]
+        }
+    }
+    row_rect metal4 -1.8 $bus_y0 $bus_right $bus_y1
+    row_rect metal4 -1.8 1.6 -0.3 $bus_y1
+
+    # gmA's top plate is x: the riser comes up from the x stub at the right edge and enters the
+    # plate from the right, where the flipped cap has no via strip.
+    lassign [dict get $bank a] x0 group_w stacks sheet_w sheet_h
+    set l [lindex [dict get $coupling_caps a] 2]
+    set entry [expr {$bank_y + $l / 2.0}]
+    row_via via2 $riser_x [expr {$x_y + 0.25}]
+    row_via via3 $riser_x [expr {$x_y + 0.25}]
+    row_rect metal4 [expr {$riser_x - 0.5}] $x_y [expr {$riser_x + 0.5}] [expr {$entry + 0.75}]
+    row_rect metal4 [expr {$x0 + $group_w - 1.0}] [expr {$entry - 0.75}] [expr {$riser_x + 0.5}] [expr {$entry + 0.75}]
 
     # rfin enters on the met3 island at the left edge, down to the rfin gate track.
-    row_rect metal3 0 1.6 1.2 3.7
+    row_rect metal3 -1.8 1.6 1.2 3.7
+    row_via via3 -1.05 2.65
     row_rect via2 0.25 1.8 0.53 2.08
     row_rect metal2 0.1 1.7 1.7 2.9
     row_rect via1 1.3 [expr {$rfin_y + 0.1}] 1.56 [expr {$rfin_y + 0.4}]
@@ -431,5 +536,11 @@ proc draw_lna_row {} {
     row_label rfin metal3 0 1.6 1.2 3.7
     row_label x metal2 0 $x_y 0.7 [expr {$x_y + 0.5}]
 
+    set track_y {}
+    dict for {net track} $tracks {
+        dict set track_y $net [lindex $track 0]
+    }
+    set row_geometry [dict create width $width height $height top $bus_y1 ip $ip_drop in $in_drop \
+        tracks $track_y bank $bank]
     save lna_row
 }
