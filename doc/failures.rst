@@ -269,6 +269,25 @@ bottom plate sits 1.7 um above met2, and joined their top plates on met5.
 The gate nodes then carry 0.36 and 0.19 pF, and the same bench read -8.43 dB
 and 33.8 mS at ``sf_hot``.
 
+The schematic has since put every stage coupling on ``cap_mim_m3_1`` again,
+and the layout now draws those capacitors in a bank above the row with
+nothing under their bottom plates. The gate nodes carry 232 and 137 fF
+besides their coupling, and ``ac`` reads -10.80 dB and 33.7 mS at
+``sf_hot`` on commit 121191d.
+
+Coupling bank rows too close
+----------------------------
+
+The first drawing of the coupling bank above the row left 1 um between its
+two rows of ``cap_mim_m3_1``, with met3 joining the rows only beside each
+bottom-plate via strip. Both DRC decks refused it: KLayout's capm.2b (1.2 um
+between bottom plates), Magic's capm.11 (1.34 um from capm to the met3 of
+another capacitor) and met3.3c (0.4 um beside wide met3, at the ends of the
+joins). The rows are now 0.6 um apart and the gap is filled with met3 across
+each stage's width, as in ``lna_sw``, so each stage's bottom plates are one
+sheet. ``signoff run signoff/lna_core.toml --only drc,lvs`` passes on commit
+121191d.
+
 gmA's g2 null moved on the drawn core
 -------------------------------------
 

@@ -3,9 +3,10 @@ Layout of the core
 
 ``layout/lna_core.tcl`` draws ``lna_core`` in Magic with the kit's device
 generators. ``make layout`` runs it in ``build/layout`` and writes
-``lna_core.gds``. The core is 250 by 175 um (43,775 um^2 as the sign-off
-measures it). The picture is written by ``make layout-png``
-(``doc/layout_png.py``).
+``lna_core.gds``. The core is 254.6 by 236.4 um, 60,187 um^2 as the sign-off
+measures it (``lna_core.area_um2`` in ``report.json`` of ``signoff run
+signoff/lna_core.toml --only drc,lvs`` on commit 121191d). The picture is
+written by ``make layout-png`` (``doc/layout_png.py``).
 
 .. image:: lna_core_layout.png
 
@@ -20,48 +21,127 @@ The core has three cells, each drawn by one procedure:
   left, so ``outp`` and ``outn``, ``lop`` and ``lon`` run alike to the bottom
   edge. Each side's bottom plates form one met3 sheet tied to the switch
   sources, and the top plates come out on a met4 strip along the top edge.
-* ``lna_row`` (``layout/lna_row.tcl``) above it: the matched row and the
-  inverter, with the coupling capacitors over them.
-* the resistor array (``lna_res`` in ``layout/lna_core.tcl``) to the right of
-  the row, with a channel of met3 columns between the two.
+* ``lna_row`` (``layout/lna_row.tcl``) above it: the inverter and the matched
+  row in one set of wells and rings, with the bank of stage coupling
+  capacitors above the devices.
+* the resistor array (``lna_res`` in ``layout/lna_core.tcl``) to the right
+  of the row, with a channel of met3 columns between the two.
 
 The gap between ``lna_sw`` and ``lna_row`` carries ``rfin`` on met3 from the
 left edge to the channel, and ``ip`` on met4 to its sense resistor. Each
 stage output drops straight down to the top-plate strip of its own half of
-``lna_sw``.
+``lna_sw``: ``ip`` between the columns left of gmA's first half, ``in``
+between the columns right of its second.
+
+The sizes that may still move are set once each: the column kinds, the
+fingers of each device row and the inverter's unit and finger counts at the
+top of ``layout/lna_row.tcl``, the count and size of every stage's coupling
+capacitors in ``coupling_caps`` there, and the Rf strip length in
+``draw_lna_res``. The row's width, the capacitor bank, the gate drops, the
+channel and the resistor array's place follow from them.
 
 Matching
 --------
 
 The four device rows (NMOS, NMOS cascode, PMOS cascode, PMOS) hold 14
-columns on one 11.4 um pitch, in the order D B B B B B A B B B B B B D: the
-gmA unit (A) in the middle of the eleven gmB units (B), with a dummy unit (D)
-at each end. The gmB centroid lies 0.55 column (6.3 um) from the gmA unit,
-so a linear gradient of 1 % per 100 um moves the ratio by about 0.06 %. The
-inverter's PMOS and its three NMOS units sit at the left end, each with a
-dummy on both sides. Dummies have every terminal on their rail and are left
-out of the extracted netlist.
+columns on one 11.4 um pitch, in the order D B B B B A B B A B B B B D: ten
+gmB units (B), gmA's two half units (A) and a dummy unit (D) at each end.
+Each A column holds one half stack of its own (P 50 um, PC 35 um, NC 20 um,
+N 10 um, all in 5 um fingers), so both halves have their own cascode nodes
+and share ``x``, ``xa_gp``, ``vcasn``, ``vcasp`` and ``ip``.
+
+The centroids were read from the drawn coordinates, in the ``use`` lines of
+Magic's extraction of the GDS (``build/layout/lna_row.ext`` after ``make
+extract`` on commit 121191d), by averaging the x translation of the
+instances of each stage and device row. Every generated device is symmetric about its
+origin, so the translation of each ``b*`` and ``a*`` instance is its
+centre. In each of the four device rows the ten gmB devices and the two gmA
+devices both average to x = 126.4 um in ``lna_row`` (130.4 um in
+``lna_core``), the middle of the 14 columns, with no offset on the 5 nm grid.
+The same follows from the placement: column k is centred at
+46.6 + 11.4 (k + 0.5) um, the B columns 1 to 4, 6, 7 and 9 to 12 average
+k = 6.5, and the A columns 5 and 8 do too. A linear gradient along the row
+therefore moves gmA and gmB alike to first order.
+
+The inverter stands left of the matched row: the 80-finger PMOS XM5 in the
+PMOS row and the four NMOS units XM1 to XM4 in the input row, each group
+with a dummy on both sides. Dummies have every terminal on their rail and
+are left out of the extracted netlist.
 
 The resistor array holds Rf (four 1p41 strips), the three gate feeds and the
 two sense resistors (0p35 strips), each group with a dummy strip at both
 ends tied to vss. The groups stand on one baseline in their own guard rings.
 
-Coupling capacitors over the devices
-------------------------------------
+Coupling capacitors
+-------------------
 
-The coupling capacitors are the met4/met5 MIM (``cap_mim_m3_2``) over the
-row: the inverter's four 30 um squares at the left, gmB's six 29.4 um
-squares in the middle and gmA's 26.1 by 30 um plate at the right end, which
-overhangs the row into the space before the channel. The top plates are
-joined by met5 bars and a bus above the row that runs down the left edge to
-``rfin``; gmA's top plate goes to ``x``. Each bottom plate reaches its PMOS
-gate track through a via stack between two unit columns.
+The stage coupling capacitors are ``cap_mim_m3_1`` in a bank 2 um above the
+row's top rail, over field only. Each stage's capacitors stand in stacks of
+two and their met3 bottom plates, the PMOS gate node, are joined into one
+sheet by filling the gaps between them:
 
-The first drawing used the met3/met4 MIM there, with the bottom plates 0.4 um
-above the row's met2 straps. That loaded the PMOS gate nodes with 0.59 pF
-(gmB) and 0.32 pF (inverter) besides their coupling, and S11 read -7.28 dB at
-``sf_hot``. On met4 the same nodes carry 0.36 and 0.19 pF (see the design
-failures).
+* the inverter's four 30 um squares at the left, on ``xinv_gp``,
+* gmB's six 29.4 um squares beside them, on ``xb_gp``,
+* gmA's 26.1 by 30 um plate at the right end, on ``xa_gp``, drawn mirrored
+  so that its bottom-plate via strip is on its left.
+
+A KLayout count on the GDS of commit 121191d finds no met1, met2, li1, poly,
+diffusion, tap or n-well under the three sheets. Each sheet reaches its gate
+track by 0.4 um met3 drops down gaps between two unit columns, then via2 and
+via1: one for the inverter (left of column 0), three for gmB and one for gmA
+(left of the last column). The drops cross 3.5 um^2 of met1 and 3.2 um^2 of
+met2 in all.
+
+The top plates of the inverter and gmB are joined by a 2 um met4 strip up
+each stack to a 1.5 um met4 bus along the top of the bank, which comes down
+the left edge as a 1.5 um riser to the ``rfin`` island of ``lna_row``. The
+bus and the riser lie over field, clear of every bottom plate. gmA's top
+plate is ``x``: a 1 um met4 riser comes up the right edge of the row from
+the ``x`` stub and enters the plate from the right.
+
+Extracted capacitance of the input and gate nodes, from the merged netlist of
+``make extract`` on commit 121191d, against the previous drawing with the
+coupling on the met4/met5 MIM over the row (``make extract`` on commit
+528179e, whose layout scripts still drew that design). "Besides the
+coupling" counts every capacitor of the net except those to the other plate
+of its own coupling capacitors. Magic also extracts the met4-to-met3 overlap over each
+MIM as a capacitor beside the device, about 4.5 % of the coupling in every
+stage (471 fF between ``rfin`` and ``xb_gp``, 328 fF to ``xinv_gp``, 69 fF
+between ``x`` and ``xa_gp``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Besides the coupling, fF
+     - Largest parts, fF
+     - Previous drawing, fF
+   * - ``rfin``
+     - 119
+     - vss 99, ``x`` 6
+     - 122
+   * - ``x``
+     - 148
+     - vdd 82, vss 38, ``xinv_gp`` 11
+     - 130
+   * - ``xinv_gp``
+     - 137
+     - vss 56, vdd 43
+     - 192
+   * - ``xa_gp``
+     - 56
+     - vdd 16, vss 15, cascode nodes 11
+     - 68
+   * - ``xb_gp``
+     - 232
+     - vdd 98, vss 75, cascode nodes 47
+     - 360
+
+The vss part of each gate node is mostly its sheet's capacitance to the
+substrate (12.4 aF/um^2, 64 fF for gmB's 5,186 um^2, then the edges). The
+vdd and cascode parts come mostly from the devices themselves (gate fingers
+beside their source and drain strips, poly and gate bars over the n-well)
+and from the gate tracks. ``x`` gained with the larger inverter PMOS.
 
 Ports
 -----
@@ -82,7 +162,7 @@ Every port is labelled on metal in the top cell.
      - bottom
    * - ``vdd``
      - met2
-     - top of the row
+     - top of the row, under the capacitor bank
    * - ``vcasn``, ``vcasp``, ``pb_inv``, ``pb_a``, ``pb_b``, ``sense_a``, ``sense_b``
      - met2
      - right
@@ -93,7 +173,7 @@ The top cell also names the inner nets that benches reach: ``x``, ``ip``,
 Extraction and sign-off
 -----------------------
 
-Only capacitance is extracted. Magic writes one transistor per finger, 888 in
+Only capacitance is extracted. Magic writes one transistor per finger, 866 in
 all. ``make extract`` runs Magic's flat extraction on the GDS
 (``layout/extract.tcl``) and ``layout/merge_fingers.py`` merges the fingers of
 each drawn device back into one transistor of nf fingers, summing the
@@ -102,19 +182,21 @@ diffusion areas per net and leaving out the dummies. Every capacitor is kept.
 ``extracted`` key, and the sign-off matches it against the schematic before
 each run. The sign-off's table then says "met on the schematic" for rows run
 on it, although the figures are those of the drawn core: S11 at tt reads
--11.22 dB there and -16.22 dB with ``--schematic``.
+-15.22 dB there and -19.42 dB with ``--schematic``.
 
 ``signoff/lna_core.toml`` lists the drawn core alone: both DRC decks, LVS and
 the locked ``core_gm`` row on the sign-off's own extraction, one transistor
 per finger. Its planted fault, ``tests/faults/gmb_unit_as_dummy.patch``,
-marks one gmB column as a dummy in the row's list of column kinds, and LVS
-refuses it.
+marks the ninth gmB column as a dummy in the row's list of column kinds, and
+LVS refuses it (``signoff run signoff/lna_core.toml --only drc,lvs`` in a
+patched copy of commit 121191d: 25 NMOS and 23 PMOS in the layout against 27
+and 25, parallel ones counted as one, and DRC still clean).
 
 Run time
 --------
 
 One run of each bench at tt, one ngspice thread, wall time of ``signoff sim``
-on this machine:
+on this machine, measured on the previous drawing:
 
 .. list-table::
    :header-rows: 1
@@ -142,9 +224,9 @@ pytest suite) took 526 s on commit 092d784 and 485 s on bb7b964 on this
 Schematic against extracted
 ---------------------------
 
-From ``make extraction-compare`` (``ac`` and ``noise`` at every corner, once
-with ``--schematic`` and once on the drawn core, after gmA's plate was
-widened). The schematic has no wire loads:
+``signoff sim signoff/lna.toml ac --corner C --samples 0`` at every corner on
+commit 121191d, once on the drawn core and once with ``--schematic``. The
+schematic has no wire loads:
 
 .. list-table::
    :header-rows: 1
@@ -154,56 +236,57 @@ widened). The schematic has no wire loads:
      - gm, mS, extracted
      - S11, dB, schematic
      - S11, dB, extracted
-     - NF, dB, schematic
-     - NF, dB, extracted
    * - tt
-     - 38.44
-     - 37.23
-     - -16.22
-     - -11.22
-     - 2.30
-     - 2.52
+     - 37.03
+     - 36.51
+     - -19.42
+     - -15.22
    * - ss_cold
-     - 37.47
-     - 35.83
-     - -14.38
-     - -9.80
-     - 1.92
-     - 2.15
+     - 36.14
+     - 35.19
+     - -17.80
+     - -12.97
    * - ff_hot
-     - 36.88
-     - 35.93
-     - -17.07
-     - -12.38
-     - 2.94
-     - 3.16
+     - 35.46
+     - 35.18
+     - -18.77
+     - -16.75
    * - sf_hot
-     - 35.85
-     - 34.02
-     - -12.20
-     - -8.29
-     - 2.87
-     - 3.21
+     - 34.82
+     - 33.75
+     - -15.24
+     - -10.80
    * - fs_cold
-     - 40.45
-     - 39.63
-     - -18.28
-     - -14.45
-     - 1.95
-     - 2.09
+     - 38.64
+     - 38.45
+     - -16.54
+     - -18.17
    * - ff_hot_high_passives
-     - 35.86
-     - 34.11
-     - -12.98
-     - -8.71
-     - 2.89
-     - 3.22
+     - 34.86
+     - 33.84
+     - -16.39
+     - -11.56
 
-S11 loses the most. The input capacitance at 960 MHz rises from about
-0.86 pF to 1.36 pF at tt: about 0.1 pF of ``rfin`` to vss and the parasitic
-capacitance of the two PMOS gate nodes, which the coupling capacitors pass to
-the input almost whole. At ``sf_hot`` S11 is 0.29 dB inside the limit, the
-smallest margin of any row.
+S11 still loses the most, about 4.4 dB at ``sf_hot``, where the previous
+drawing read -8.29 dB. Two mismatch samples at ``sf_hot`` (``--samples 2``)
+read -10.84 and -10.64 dB and 33.56 and 33.50 mS. NF at ``sf_hot`` reads
+3.09 dB (``noise``), and ``stability`` gives 60.0 degrees of Rf loop margin
+there.
+
+gmA's g2 null has moved with the new gate-node loads. ``iip2_diag`` on the
+drawn core of commit 121191d reads +22.5 dBm at tt, +26.8 dBm at ``ff_hot``,
++26.7 dBm at ``sf_hot``, +24.7 dBm at ``fs_cold`` and +9.3 dBm at
+``ff_hot_high_passives``, under its 10 dBm limit. At ``ss_cold`` the second
+harmonic rises 12.2 and 13.0 dB per 6 dB, outside the bench's square-law
+window, so that corner has no value. The schematic of the same commit has
+no value at tt, ``ss_cold``, ``sf_hot`` or ``ff_hot_high_passives`` for the
+same reason. In scratch copies of the ``ff_hot_high_passives`` run, the
+56 fF on ``xa_gp`` besides its coupling removed, halved or doubled gave
++11.1, +10.1 and +8.1 dBm, while ``xb_gp``'s removed or raised by half moved
+it by 0.15 dB at most. ``ss_cold`` stayed without a value with ``xa_gp``'s
+removed or halved.
+gmA's coupling against its gate load is therefore what sets this row, and it
+is left to the sizing.
 
 Pad and ESD allowance
 ---------------------
@@ -216,7 +299,8 @@ S11, gm and NF are those of the chip input with the pad. A second probe
 between the capacitor and ``rfin`` gives the IP's own input capacitance,
 Im(Y_in)/omega at 960 MHz, and the deck also prints the DC level of ``rfin``.
 
-On commit 542106d, worst over the six corners:
+On commit 542106d, with the previous drawing, worst over the six corners.
+The sweep has not been rerun on the current one:
 
 .. list-table::
    :header-rows: 1
@@ -308,3 +392,7 @@ Magic traps
   squares of the same total.
 * Magic exits with status 0 when the script fails to parse, so ``make layout``
   also looks for the error in its log and for the GDS.
+* The MIM generator's met3 is w + 1.86 by l + 0.4 um, with capm 0.2 um in
+  from its lower left corner and the bottom-plate via strip on its right.
+  ``row_cap`` places a capacitor by that corner, and the bank is laid out from
+  those sizes.
