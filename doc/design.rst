@@ -7,17 +7,19 @@ them. The drawn core, and what its extraction changed, are in
 --corner CORNER --samples 0`` on the schematic netlists at the commit that
 added the note, and the mismatch figures from the same command with
 ``--samples N``. Figures marked "sign-off" come from the sign-off runs that
-the README's results table names, on the drawn core.
+the README's results table names, on the drawn core. Figures marked
+"estimate" come from the same command on an edited copy of an earlier
+extraction, described where they are used.
 
 Signal path
 -----------
 
-The inverter (``lna_inv``) has three NMOS units of 20 um at L = 0.18 um and
-a 300 um PMOS at L = 0.18 um, whose gate is coupled from ``rfin`` by 7.2 pF
-and fed from ``pb_inv`` through 21 kohm. Rf is four res_high_po_1p41 strips
-of 7.05 um, five squares each, 475 ohm in a DC run. With five squares the
-contact heads are about 15 % of each strip, so Rf and the cancelling ratio
-follow the resistor corner together.
+The inverter (``lna_inv``) has four NMOS units of 20 um at L = 0.18 um and
+a 400 um PMOS at L = 0.18 um, whose gate is coupled from ``rfin`` by 9.0 pF
+(five 30 um MIM squares) and fed from ``pb_inv`` through 21 kohm. Rf is four
+res_high_po_1p41 strips of 7.05 um, five squares each, 475 ohm in a DC run.
+With five squares the contact heads are about 15 % of each strip, so Rf
+follows the resistor corner.
 
 gmA and gmB are built from one cascoded unit:
 
@@ -37,15 +39,16 @@ gmA and gmB are built from one cascoded unit:
      - 70 um, L = 0.15 um
      -
    * - ``XP`` (PMOS)
-     - 100 um, L = 0.15 um, twenty 5 um fingers
+     - 100 um, L = 0.15 um, twenty 5 um fingers (55 um in each gmA half)
      - sets the gm2 null of the push-pull unit
 
-gmA is one unit and gmB eleven, each device of each unit its own instance.
-Each stage's PMOS gate is coupled from its input by a MIM capacitor, 10.5 pF
-for gmB and 1.57 pF for gmA, and fed from ``pb_a`` or ``pb_b`` through
-21 kohm. gmA's was scaled with the unit count (0.94 pF) until the drawn core
-showed that its gate node's own capacitance had moved the g2 null
-(``doc/layout.rst``). Each output has a 50 kohm sense resistor to
+gmA is two half units and gmB ten units, each device of each unit its own
+instance. The halves have half a unit's NMOS and cascodes, and a PMOS one
+finger wider than half a unit (see below). Each stage's PMOS gate is coupled
+from its input by a MIM capacitor, 10.4 pF for gmB and 1.57 pF for gmA, and
+fed from ``pb_a`` or ``pb_b`` through 21 kohm. gmA's was scaled with the
+unit count (0.94 pF) until the drawn core showed that its gate node's own
+capacitance had moved the g2 null (``doc/layout.rst``). Each output has a 50 kohm sense resistor to
 ``sense_a`` or ``sense_b``.
 
 The PMOS unit width was swept in fingers of 5 um with the ``iip2_diag``
@@ -60,24 +63,206 @@ the TIA. The switches are 800 um at L = 0.15 um, 4.1 ohm at ``ss_cold``, where
 body effect leaves them about 0.14 V of overdrive. A 400 um switch gave an
 IIP2 of only +3.9 dBm there.
 
-gmB to gmA ratio
-----------------
+gmB to gmA ratio and Rf
+-----------------------
 
-We keep gmB/gmA at eleven units. Noise and distortion of the inverter cancel
-when gmB/gmA = 1 + Rf/Rs, which is 10.5 for 475 ohm. An ``.ac`` run at tt
-(the ``ac`` deck with the effective transconductance of each path printed,
-i(vln)/v(rfin) against i(vlp)/v(x)) gives 83.2 mS against 8.17 mS, a ratio of
-10.19 at 176.8 degrees, where 180 degrees is exact cancellation. The residue
-is about 6 % of the inverter's noise voltage, so about 24 dB of it cancels.
-The same run over the ten mismatch samples of the ``ac`` bench at tt gives
-ratios from 9.94 to 10.46 at 175.4 to 179.1 degrees.
+We keep gmB/gmA at ten (ten gmB units against two gmA half units) and Rf at
+475 ohm, and give the inverter four NMOS units and a 400 um PMOS. The match
+sets these sizes. At ``sf_hot`` the inverter's gm falls 16 % and Rf rises
+19 %, and the previous core (three inverter units, a 300 um PMOS, eleven gmB
+units) read -8.28 dB there (sign-off). Every NMOS unit runs at the
+inverter's V_GS, so the fourth inverter unit and the wider PMOS give the
+inverter a third more current (2.29 mA at tt) with every unit's current
+unchanged. One gmB unit less keeps the supply power at 14.80 mW at tt,
+against 14.68 mW before.
 
-A smaller ratio buys transconductance cheaply, because gmA's current is
-worth |Av|, about 7.8, times as much as gmB's. We did not take it, because
-the worst corner already gives 34.02 mS (``sf_hot``, sign-off) against the
-30 mS limit and the
-inverter's second-order distortion, which cancels with its noise, would then
-reach the output and set the IIP2.
+Rf is not set by the cancelling condition gmB/gmA = 1 + Rf/Rs, because that
+condition leaves out the capacitance at ``rfin``. A current injected at
+``x``, as the inverter's channel noise is, moves ``x`` 12.0 times as far as
+``rfin`` at 729 MHz and tt (14.1 times at ``sf_hot``), while the two paths'
+transconductances, i(vln)/v(rfin) against i(vlp)/v(x), stand at 8.95 to 1 at
+-4 degrees. About 46 % of the inverter's noise current still reaches the
+output at tt (estimate), and any Rf from 450 to 500 ohm moves that by about
+2 points. The inverter makes only about 9 % of the added noise at 960 MHz
+and ``ff_hot_high_passives``, against 56 % from gmB, 15 % from Rf and 9 %
+from gmA. Rf therefore trades the match against gm and noise. From 475 to
+450 ohm the estimate gains 0.5 dB of S11 at ``sf_hot`` and loses 0.75 mS and
+0.05 dB of NF. We keep 475 ohm, which holds gm and NF as well as the match,
+and keeps five squares in each strip (450 ohm in four strips would need 4.7).
+
+Eleven gmB units with Rf at 500 ohm give about 2 mS more gm and 0.1 dB less
+NF, but the eleventh unit's gate capacitance costs 0.85 dB of S11 at
+``sf_hot`` (estimate), and its current costs 0.92 mW.
+
+gmA's PMOS halves are 55 um each, one finger more than half a unit. With the
+higher inverter gain, gmA's own second-order term, which reaches the output
+through the square of that gain, took ``iip2_diag`` at
+``ff_hot_high_passives`` to +9.46 dBm (estimate). Only 1.2 of the
+18.5 mA/V^2 at gmA's output there come from the second harmonic of ``x``
+itself. The wider PMOS moves gmA's null and
+gives +11.83 dBm (+11.63 dBm with the inverter coupling below). A larger
+gmA coupling capacitor moves the null the same way at
+``ff_hot_high_passives``, but it puts ``ss_cold`` so near the null that the
+bench refuses the tones (HD2 rising 12.4 and 13.7 dB per 6 dB with 1.74 pF).
+Note that the output loop of gmA now mirrors one PMOS finger into 22.
+
+The inverter's coupling capacitor grew with its PMOS from four squares to
+five (9.0 pF, 21 times the gate), which gains 0.09 dB of S11 and 0.04 mS at
+``sf_hot``.
+
+.. list-table:: Candidates, worst over the six corners (corner in parentheses)
+   :header-rows: 1
+
+   * - Candidate
+     - Netlist
+     - NF (dB)
+     - gm (mS)
+     - S11 (dB)
+     - S11 over mismatch, ``sf_hot`` (dB)
+     - ``iip2_diag`` (dBm)
+     - Power at tt (mW)
+   * - Previous core: 11 units, 475 ohm
+     - extracted, sign-off of f4a412b
+     - 3.22 (``ff_hot_high_passives``)
+     - 34.02 (``sf_hot``)
+     - -8.28 (``sf_hot``)
+     - -8.06
+     - +11.90 (``ff_hot_high_passives``)
+     - 14.68
+   * - A: 10 units, 450 ohm
+     - schematic (sim)
+     - 3.05 (``ff_hot``)
+     - 33.87 (``sf_hot``)
+     - -15.88 (``fs_cold``)
+     - not run
+     - +11.22 (``ff_hot_high_passives``)
+     - 14.80
+   * - A
+     - estimate
+     - 3.27 (``ff_hot_high_passives``)
+     - 32.35 (``sf_hot``)
+     - -10.32 (``sf_hot``)
+     - -10.04
+     - +10.01 (``ff_hot_high_passives``)
+     -
+   * - B: 11 units, 500 ohm
+     - schematic (sim)
+     - 2.83 (``ff_hot``)
+     - 37.20 (``sf_hot``)
+     - -13.90 (``sf_hot``)
+     - not run
+     - refused at ``ss_cold``, +10.46 (``ff_hot_high_passives``) elsewhere
+     - 15.72
+   * - B
+     - estimate
+     - 3.10 (``ff_hot_high_passives``)
+     - 35.20 (``sf_hot``)
+     - -8.98 (``sf_hot``)
+     - -8.67
+     - +9.41 (``ff_hot_high_passives``)
+     -
+   * - C: 10 units, 475 ohm (commit 528179e)
+     - schematic (sim)
+     - 2.96 (``ff_hot``)
+     - 34.82 (``sf_hot``)
+     - -15.24 (``sf_hot``)
+     - not run
+     - +10.55 (``ff_hot_high_passives``)
+     - 14.80
+   * - C
+     - estimate
+     - 3.22 (``ff_hot_high_passives``)
+     - 33.11 (``sf_hot``)
+     - -9.83 (``sf_hot``)
+     - -9.56
+     - +9.46 (``ff_hot_high_passives``)
+     -
+   * - D (chosen): C with 55 um gmA PMOS halves and 9.0 pF inverter coupling
+     - schematic (sim)
+     - 2.94 (``ff_hot``)
+     - 35.04 (``sf_hot``)
+     - -15.32 (``sf_hot``)
+     - not run
+     - +10.45 (``ss_cold``)
+     - 14.80
+   * - D
+     - estimate
+     - 3.21 (``ff_hot_high_passives``)
+     - 33.30 (``sf_hot``)
+     - -9.84 (``sf_hot``)
+     - -9.71
+     - +11.63 (``ff_hot_high_passives``)
+     -
+   * - D
+     - extracted (sign-off)
+     - open
+     - open
+     - open
+     - open
+     - open
+     - open
+
+The last row stays open until the sign-off runs on the new layout, which will
+fill it. Every figure above comes from one of these runs:
+
+* sim: ``signoff sim signoff/lna.toml ac noise --corner
+  tt,ss_cold,ff_hot,sf_hot,fs_cold,ff_hot_high_passives --samples 0
+  --schematic`` on the schematics of each candidate. C is commit 528179e. A
+  is 528179e with the Rf strips at 6.6 um. B is 528179e with the eleven gmB
+  units of commit 2988cfe on cap_mim_m3_1 and the strips at 7.5 um. D is the
+  commit that added this section.
+* sim, ``iip2_diag``: the ``iip2_diag`` bench feeds the switch current into
+  the drawn core's node names (``xsw_swp``, ``xsw_swn``), which the schematic
+  does not have, so with ``--schematic`` the switches stay at V_DS = 0 and the
+  bench refuses the tones. These figures come from the decks of that command
+  rerun in ngspice with the schematic's names (``xsw.swp``, ``xsw.swn``).
+* estimate: the merged extraction of commit 2988cfe (``make views``), edited
+  to each candidate and placed at ``build/layout/lna_core_merged.spice``, then
+  ``signoff sim signoff/lna.toml ac noise iip2_diag`` with the same corners
+  and ``signoff sim signoff/lna.toml ac --corner sf_hot --samples 10``. The
+  merged inverter NMOS goes from 60 to 80 um and its PMOS from 300 to 400 um,
+  with their wiring to the rails scaled alike and 10 fF added from ``rfin``
+  to ground for the fourth unit. For ten gmB units the end unit's four
+  devices and the capacitance of its two inner nodes are removed. gmA is
+  split into two halves that share its inner nodes' capacitance, and the Rf
+  strips, the gmA PMOS and the inverter's coupling squares take the
+  candidate's sizes. The copy keeps the previous layout's wiring, and its
+  mismatch draws follow its own instance order, not the new layout's.
+* power: ``function.power_mw`` on the estimate for D. For A, B and C it is
+  vdd times the supply current at the operating point of the ``dc`` deck,
+  which gives the same 14.80 mW for D.
+* other rows of D: ``signoff sim signoff/lna.toml dc loops function`` with
+  the same corners, ``iip2_diag --corner tt,sf_hot,fs_cold --samples 6``,
+  ``dc ac noise --corner tt --samples 10`` and ``supply_step burst --corner
+  ss_cold,ff_hot_high_passives``, each on the estimate.
+* the noise split and the injected current: the ``noise`` deck with one
+  frequency and every device's contribution printed, and the ``ac`` deck
+  with a 1 A AC current from ground into ``x`` and the source's AC set to
+  zero, both on the estimate (not in the repository).
+
+On the estimate D meets S11 of -9.5 dB over mismatch at ``sf_hot`` (-9.71),
+33 mS (33.30) and 3.22 dB of NF (3.21), but not the -10 dB that we aimed at
+for the match at ``sf_hot`` without mismatch (-9.84 dB). At 14.8 mW no Rf
+gives both -10 dB and 33 mS on the estimate, as A and C show. Much of the
+match is in the wiring that the new layout replaces. In the estimate for C,
+removing the wiring capacitance of one net at a time gains this much S11 at
+``sf_hot``:
+
+* about 210 fF on ``x``: 1.3 dB
+* about 180 fF from the inverter's PMOS gate to the rails: 0.6 dB
+* 229 fF from gmB's PMOS gates to the rails: 0.6 dB
+* about 110 fF from ``rfin`` to ground: 0.4 dB
+
+D keeps the other rows on the estimate. The ``dc`` bench reads a level error
+of at most 10.3 mV (``sf_hot``) and 25.8 mV over ten samples at tt, and
+123.5 mV of headroom (``ss_cold``), 101.6 mV at ff, 110 C and 1.62 V. The
+smallest phase margins are 55.6 degrees (loop a), 56.4 degrees (loop b) and
+103.3 degrees (inverter loop), the beta multiplier's loop gain is at most
+0.36, the slowest start over the supply and temperature ends is 7.39 us
+(``ff_hot_high_passives`` at 1.62 V and -30 C), and ``iip2_diag`` over
+mismatch reads +13.34 dBm at worst (tt sample 6). ``supply_step`` and
+``burst`` were run at ``ss_cold`` and ``ff_hot_high_passives`` only, where
+they settle within 5.30 and 3.19 us.
 
 Bias
 ----
@@ -92,10 +277,11 @@ The inverter current is held by a loop. A replica of two inverter PMOS
 fingers at the inverter's own V_SD is compared with a target current made of
 a PTAT share from the beta multiplier and a V_GS/R share, which flattens it
 over temperature, and an error amplifier drives ``pb_inv``. The inverter
-carries 1.69 mA at tt, 1.40 mA at ``ss_cold``, 2.19 mA at ``ff_hot``,
-1.61 mA at ``sf_hot`` and 1.89 mA at ``fs_cold`` (sim, dc bench operating
-point). Transconductance then stays between 34.02 mS (``sf_hot``) and
-39.63 mS (``fs_cold``) over the five corners (sign-off).
+carries 2.29 mA at tt, 1.88 mA at ``ss_cold``, 2.94 mA at ``ff_hot``,
+2.16 mA at ``sf_hot``, 2.56 mA at ``fs_cold`` and 2.15 mA at
+``ff_hot_high_passives`` (sim, dc bench operating point). Transconductance
+then stays between 35.04 mS (``sf_hot``) and 38.96 mS (``fs_cold``) over
+the six corners (sim).
 
 Each output loop senses its stage output through the 50 kohm sense resistor
 and a 0.8 pF filter capacitor, compares it with ``vset`` (vdd/2 from a
@@ -121,10 +307,11 @@ analysis but the loops bench's AC runs.
 Supply and power
 ----------------
 
-The whole IP draws 14.68 mW at tt (sign-off, ``function``), of which the
-bias takes about 0.26 mA. Over ten mismatch samples at tt the power spreads from
-13.4 to 15.2 mW (``--samples 10``), mostly through the inverter replica's
-mismatch. The power limit is judged at the nominal tt point only.
+The whole IP draws 14.80 mW at tt (estimate, ``function``), of which the
+bias takes about 0.26 mA. The previous core drew 14.68 mW (sign-off), and
+over ten mismatch samples at tt its power spread from 13.4 to 15.2 mW
+(``--samples 10``), mostly through the inverter replica's mismatch. The power
+limit is judged at the nominal tt point only.
 
 Start-up
 --------
@@ -136,7 +323,8 @@ is within 2 percent and ``ip`` and ``in`` within 50 mV of their settled
 values, and ``startup_held_us`` is the held start alone. The held start is
 the slower one at every corner, 6.13 us at worst (``ff_hot_high_passives``),
 and 7.04 us at worst at the ends of the supply and temperature ranges
-(``ff_hot_high_passives`` at 1.62 V and -30 C, sign-off). Its first 2 us go
-to recharging ``rfin`` and the 100 pF DC block through the inverter and Rf,
-and the rest to the output loops.
+(``ff_hot_high_passives`` at 1.62 V and -30 C, sign-off), on the previous
+core. With the present sizes the estimate reads 7.39 us at that point. The
+first 2 us go to recharging ``rfin`` and the 100 pF DC block through the
+inverter and Rf, and the rest to the output loops.
 

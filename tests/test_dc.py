@@ -275,12 +275,12 @@ def test_missing_files_fail(tmp_path):
 
 
 # PROJECT NETLIST AND NGSPICE
-def test_project_schematic_has_one_and_eleven_units():
+def test_project_schematic_has_two_half_units_and_ten_units():
     netlist = ROOT / "build" / "netlist" / "lna_core.spice"
     if not netlist.is_file():
         pytest.fail("build/netlist/lna_core.spice is missing; run make netlists")
     stages = dc.stage_devices(netlist.read_text())
-    assert (len(stages["a"]), len(stages["b"])) == (4, 44)
+    assert (len(stages["a"]), len(stages["b"])) == (8, 40)
 
 
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"

@@ -14,8 +14,8 @@ C {devices/iopin.sym} -660 -160 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -660 -120 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=P1
 L=0.15
-W=50
-nf=10
+W=55
+nf=11
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -102,8 +102,8 @@ N 20 750 130 750 {lab=vss}
 C {devices/lab_pin.sym} 130 750 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=P2
 L=0.15
-W=50
-nf=10
+W=55
+nf=11
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -215,10 +215,10 @@ N 600 530 600 550 {lab=sense}
 C {devices/lab_pin.sym} 600 550 0 1 {name=l39 lab=sense}
 N 580 500 560 500 {lab=vss}
 C {devices/lab_pin.sym} 560 500 0 0 {name=l40 lab=vss}
-T {PMOS unit, its width sets the g2 null} -20 70 0 0 0.3 0.3 {}
+T {PMOS halves of 55 um, a finger over half a gmB unit, which moves the g2 null and holds IIP2 at ff_hot_high_passives} -20 70 0 0 0.3 0.3 {}
 T {cascode on vcasp} -20 320 0 0 0.3 0.3 {}
 T {cascode on vcasn} -20 570 0 0 0.3 0.3 {}
-T {one unit of the lna_gmb row} -20 820 0 0 0.3 0.3 {}
-T {1.57 pF, larger than 1/11 of lna_gmb because the drawn gp node loads it, which moved the g2 null; top plate on in} -620 70 0 0 0.3 0.3 {}
+T {two halves of a gmB unit, 0.25 mA each at tt} -20 820 0 0 0.3 0.3 {}
+T {1.57 pF, 16x the PMOS gates, larger than 1/10 of lna_gmb because the drawn gp node loads it, which moved the g2 null; top plate on in} -620 70 0 0 0.3 0.3 {}
 T {bias feed, 21 kohm} -920 70 0 0 0.3 0.3 {}
 T {sense, 50 kohm to the output loop} 580 570 0 0 0.3 0.3 {}

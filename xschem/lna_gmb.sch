@@ -947,8 +947,8 @@ C {devices/lab_pin.sym} -640 500 0 0 {name=l178 lab=vss}
 T {10 PMOS units of 100 um, current from pb} -20 70 0 0 0.3 0.3 {}
 T {cascodes on vcasp} -20 320 0 0 0.3 0.3 {}
 T {cascodes on vcasn, wide for a low V_DSAT} -20 570 0 0 0.3 0.3 {}
-T {10 NMOS units of 20 um, 5.2 mA at tt} -20 820 0 0 0.3 0.3 {}
+T {10 NMOS units of 20 um, 5.04 mA at tt} -20 820 0 0 0.3 0.3 {}
 T {Keep one instance per device and unit, because m= would give the units one mismatch draw.} -20 845 0 0 0.3 0.3 {}
-T {10.5 pF in six parts, 10x the PMOS row gate, top plate on in} -620 70 0 0 0.3 0.3 {}
+T {10.4 pF in six parts, 11x the PMOS row gate, top plate on in} -620 70 0 0 0.3 0.3 {}
 T {bias feed, 21 kohm} -620 320 0 0 0.3 0.3 {}
 T {sense, 50 kohm to the output loop} -620 570 0 0 0.3 0.3 {}
