@@ -15,8 +15,8 @@ Signal path
 -----------
 
 The inverter (``lna_inv``) has four NMOS units of 20 um at L = 0.18 um and
-a 400 um PMOS at L = 0.18 um, whose gate is coupled from ``rfin`` by 9.0 pF
-(five 30 um MIM squares) and fed from ``pb_inv`` through 21 kohm. Rf is four
+a 400 um PMOS at L = 0.18 um, whose gate is coupled from ``rfin`` by 7.2 pF
+(four 30 um MIM squares) and fed from ``pb_inv`` through 21 kohm. Rf is four
 res_high_po_1p41 strips of 7.05 um, five squares each, 475 ohm in a DC run.
 With five squares the contact heads are about 15 % of each strip, so Rf
 follows the resistor corner.
@@ -100,15 +100,24 @@ through the square of that gain, took ``iip2_diag`` at
 ``ff_hot_high_passives`` to +9.46 dBm (estimate). Only 1.2 of the
 18.5 mA/V^2 at gmA's output there come from the second harmonic of ``x``
 itself. The wider PMOS moves gmA's null and
-gives +11.83 dBm (+11.63 dBm with the inverter coupling below). A larger
+gives +11.83 dBm (estimate). A larger
 gmA coupling capacitor moves the null the same way at
 ``ff_hot_high_passives``, but it puts ``ss_cold`` so near the null that the
 bench refuses the tones (HD2 rising 12.4 and 13.7 dB per 6 dB with 1.74 pF).
 Note that the output loop of gmA now mirrors one PMOS finger into 22.
 
-The inverter's coupling capacitor grew with its PMOS from four squares to
-five (9.0 pF, 21 times the gate), which gains 0.09 dB of S11 and 0.04 mS at
-``sf_hot``.
+The inverter's coupling stays at four 30 um squares (7.2 pF, 17 times the
+gate). A fifth square gained 0.09 dB of S11 and 0.04 mS at ``sf_hot`` on the
+estimate, but the kit's MIM generator stops at 30 um, and five squares do not
+fit beside gmB's and gmA's in the capacitor bank above the row.
+
+On the drawn core the match has more margin than the estimate gave, because
+the coupling bank took the bottom plates off the row's wiring (see the layout
+notes). ``signoff sim signoff/lna.toml ac noise iip2_diag --samples 0`` at the
+six corners on the drawing of D read S11 -10.68 dB and gm 33.89 mS at worst
+(both ``sf_hot``), NF 3.10 dB at worst (``ff_hot_high_passives``) and
+``iip2_diag`` +11.73 dBm at worst (``ff_hot_high_passives``, every corner in
+the square-law window).
 
 .. list-table:: Candidates, worst over the six corners (corner in parentheses)
    :header-rows: 1
@@ -177,7 +186,7 @@ five (9.0 pF, 21 times the gate), which gains 0.09 dB of S11 and 0.04 mS at
      - -9.56
      - +9.46 (``ff_hot_high_passives``)
      -
-   * - D (chosen): C with 55 um gmA PMOS halves and 9.0 pF inverter coupling
+   * - D: C with 55 um gmA PMOS halves and 9.0 pF inverter coupling
      - schematic (sim)
      - 2.94 (``ff_hot``)
      - 35.04 (``sf_hot``)
@@ -193,18 +202,22 @@ five (9.0 pF, 21 times the gate), which gains 0.09 dB of S11 and 0.04 mS at
      - -9.71
      - +11.63 (``ff_hot_high_passives``)
      -
-   * - D
-     - extracted (sign-off)
-     - open
-     - open
-     - open
-     - open
-     - open
-     - open
+   * - D (chosen), four inverter squares
+     - drawn core
+     - 3.10 (``ff_hot_high_passives``)
+     - 33.89 (``sf_hot``)
+     - -10.68 (``sf_hot``)
+     - -10.38
+     - +11.73 (``ff_hot_high_passives``)
+     - 14.80
 
-The last row stays open until the sign-off runs on the new layout, which will
-fill it. Every figure above comes from one of these runs:
+The sign-off figures of the chosen sizes are in the datasheet. Every figure
+above comes from one of these runs:
 
+* drawn core: ``signoff sim signoff/lna.toml ac noise iip2_diag --samples 0``
+  at the six corners and ``signoff sim signoff/lna.toml ac --corner sf_hot
+  --samples 10`` on the layout of the commit that chose four inverter
+  squares.
 * sim: ``signoff sim signoff/lna.toml ac noise --corner
   tt,ss_cold,ff_hot,sf_hot,fs_cold,ff_hot_high_passives --samples 0
   --schematic`` on the schematics of each candidate. C is commit 528179e. A

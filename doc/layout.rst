@@ -46,7 +46,7 @@ Matching
 The four device rows (NMOS, NMOS cascode, PMOS cascode, PMOS) hold 14
 columns on one 11.4 um pitch, in the order D B B B B A B B A B B B B D: ten
 gmB units (B), gmA's two half units (A) and a dummy unit (D) at each end.
-Each A column holds one half stack of its own (P 50 um, PC 35 um, NC 20 um,
+Each A column holds one half stack of its own (P 55 um, PC 35 um, NC 20 um,
 N 10 um, all in 5 um fingers), so both halves have their own cascode nodes
 and share ``x``, ``xa_gp``, ``vcasn``, ``vcasp`` and ``ip``.
 
@@ -285,8 +285,12 @@ same reason. In scratch copies of the ``ff_hot_high_passives`` run, the
 +11.1, +10.1 and +8.1 dBm, while ``xb_gp``'s removed or raised by half moved
 it by 0.15 dB at most. ``ss_cold`` stayed without a value with ``xa_gp``'s
 removed or halved.
-gmA's coupling against its gate load is therefore what sets this row, and it
-is left to the sizing.
+gmA's coupling against its gate load is therefore what sets this row. The
+sizing then widened each gmA PMOS half to 55 um in eleven fingers (design
+notes). On that drawing ``signoff sim signoff/lna.toml iip2_diag --samples 0``
+at the six corners reads +11.73 dBm at worst (``ff_hot_high_passives``) and
++18.97 dBm at ``ss_cold``, every corner in the square-law window, and ``ac``
+reads S11 -10.68 dB and gm 33.89 mS at worst (``sf_hot``).
 
 Pad and ESD allowance
 ---------------------

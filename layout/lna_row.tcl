@@ -2,7 +2,7 @@
 # Column kinds of the matched row: B a gmB unit, A a gmA half unit, D a dummy.
 set row_kinds {D B B B B A B B A B B B B D}
 # Fingers of 5 um in the n, nc, pc and p rows, and the gate length of each row.
-set row_fingers [dict create B {4 8 14 20} A {2 4 7 10} D {4 8 14 20}]
+set row_fingers [dict create B {4 8 14 20} A {2 4 7 11} D {4 8 14 20}]
 set row_lengths {0.18 0.15 0.15 0.15}
 set inverter_n_units 4
 set inverter_n_fingers 4

@@ -140,11 +140,6 @@ N -1500 -30 -1500 -50 {lab=gate}
 C {devices/lab_pin.sym} -1500 -50 0 1 {name=l27 lab=gate}
 N -1500 30 -1500 50 {lab=gp}
 C {devices/lab_pin.sym} -1500 50 0 1 {name=l28 lab=gp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1800 0 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-N -1800 -30 -1800 -50 {lab=gate}
-C {devices/lab_pin.sym} -1800 -50 0 1 {name=l44 lab=gate}
-N -1800 30 -1800 50 {lab=gp}
-C {devices/lab_pin.sym} -1800 50 0 1 {name=l45 lab=gp}
 C {sky130_fd_pr/res_high_po_0p35.sym} -600 250 0 0 {name=R1
 L=20
 model=res_high_po_0p35
@@ -202,7 +197,7 @@ N 1480 0 1460 0 {lab=vss}
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l43 lab=vss}
 T {2.29 mA at tt, set by pb_inv} -20 70 0 0 0.3 0.3 {}
 T {four NMOS units of the gmA and gmB rows, one V_GS for all, 0.57 mA each at tt} -20 570 0 0 0.3 0.3 {}
-T {9.0 pF in five squares, 21x the PMOS gate, top plate on gate} -620 70 0 0 0.3 0.3 {}
+T {7.2 pF in four squares, 17x the PMOS gate, top plate on gate} -620 70 0 0 0.3 0.3 {}
 T {bias feed, 21 kohm} -620 320 0 0 0.3 0.3 {}
 T {Rf, 475 ohm in four strips of five squares} 580 70 0 0 0.3 0.3 {}
 T {Rf trades S11 against gm and noise. Five squares keep the contact heads near 15 %, so Rf follows the resistor corner.} 580 120 0 0 0.3 0.3 {}
