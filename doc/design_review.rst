@@ -292,11 +292,8 @@ Review of the drawn core and the model
 The drawn core, its extraction, the bias loops and the model were read and
 simulated once more, with large-signal runs of the loops at the ends of the
 supply and temperature ranges. The cases below are those taken up so far.
-R5-2, R5-3 and R5-6 (the match margin, the coupling capacitor type and
-gmA's centroid) wait for the next change of the core's layout, and R5-7 to
-R5-9 (the model's third-order fit, its planted fault and its use at chip
-level) for the next change of the model. The open ones stand in
-``signoff/pending``.
+R5-7 to R5-9 (the model's third-order fit, its planted fault and its use
+at chip level) wait for the next change of the model.
 
 .. list-table::
    :header-rows: 1
@@ -319,6 +316,26 @@ level) for the next change of the model. The open ones stand in
        (``doc/stability.rst``).
      - ``startup_range``, ``startup_held_range``, ``supply_step_settle``,
        ``loop_a_pm_supply``, ``loop_b_pm_supply``, ``loop_inv_pm_supply``
+   * - R5-2
+     - S11 over ten mismatch samples at ``sf_hot`` read -7.95 dB, -8.28 dB
+       without mismatch. There the inverter's gm falls 16 % and Rf rises
+       19 %, so the input's parallel resistance at 960 MHz is 87.5 ohm.
+     - serious
+     - Four inverter NMOS units and a 400 um PMOS give the inverter a third
+       more current, and gmB gives up one of its eleven units to pay for it
+       (14.8 mW at tt). gmB/gmA is ten, with Rf at 475 ohm (design notes).
+       S11 is held at -9.5 dB, 1.5 dB inside the limit.
+     - ``s11``, ``s11_mismatch``, own rows ``s11_margin`` and
+       ``s11_mismatch_sf_hot``
+   * - R5-3
+     - The stage coupling capacitors were ``cap_mim_m3_2``, against the
+       specification's ``cap_mim_m3_1``, because the met3 bottom plates over
+       the row had cost 4 dB of S11.
+     - serious
+     - Every stage couples through ``cap_mim_m3_1`` in a bank above the
+       row, over field only, with no row wiring under a bottom plate
+       (``doc/layout.rst``).
+     - LVS device list of ``lna_core``; ``s11``
    * - R5-4
      - The pending reason of the IIP2 rows names the kit's charge partition,
        which runs with xpart 0.5 or 1 in the switches do not bear out, and
@@ -336,6 +353,14 @@ level) for the next change of the model. The open ones stand in
      - minor
      - As R5-1.
      - ``burst_settle`` at both supply ends
+   * - R5-6
+     - gmA's unit sat half a unit pitch (about 6 um) off gmB's centroid, with
+       five gmB units on one side and six on the other.
+     - minor
+     - gmA is two half units placed symmetrically about the row's centre in
+       the order D B B B B A B B A B B B B D. Both centroids read x = 126.4 um
+       in ``lna_row`` from the drawn coordinates.
+     - ``doc/layout.rst``; ``gm_mismatch``, ``iip2_diag_mismatch``
    * - R5-10
      - The design notes gave 14.43 mW and a worst gm of 35.4 mS against the
        sign-off run's 14.66 mW and 34.02 mS, and called the ``startup``

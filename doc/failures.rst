@@ -340,7 +340,7 @@ The model's own NF first averaged the output noise over the bins from 690
 to 768 MHz of 32 windows and read 2.45 dB at tt against 2.34 dB from
 ``.noise`` at 729 MHz. Those 864 bins leave about 0.08 dB of scatter per
 sigma. The average now covers every bin from 600 to 960 MHz, each divided by
-the model's own |g1 H(f)|^2, and reads 2.36 dB.
+the model's own ``|g1 H(f)|^2``, and reads 2.36 dB.
 
 
 Output loops in limit cycles at 1.98 V
@@ -402,3 +402,19 @@ about 0.6 V. The level error is now at most 11.9 mV over the corners and
 both supply ends, and the six ``sf_hot`` samples of ``iip2_diag`` read +24.3
 to +35.6 dBm, every one in the window (``signoff sim signoff/lna.toml
 iip2_diag --corner sf_hot --samples 6`` with the netlist of commit 2983bf3).
+
+gmA's g2 null lost with the stronger inverter
+---------------------------------------------
+
+With four inverter units, ten gmB units and gmA in two halves of 50 um PMOS,
+``iip2_diag`` on the drawn core of commit 121191d read +9.3 dBm at
+``ff_hot_high_passives`` and had no value at ``ss_cold``, where the second
+harmonic rose 12.2 and 13.0 dB per 6 dB. gmA's own second-order term reaches
+the output through the square of the inverter's gain, which grew with the
+inverter's current. A 30 um square for gmA's coupling in a scratch copy gave
++10.0 dBm at ``ff_hot_high_passives`` but moved ``ss_cold`` further onto its
+null (14.2 dB per 6 dB). The PMOS halves are now 55 um in eleven fingers,
+which moves gmA's null itself. ``signoff sim signoff/lna.toml iip2_diag
+--samples 0`` at the six corners on commit 012637b reads +11.73 dBm at
+``ff_hot_high_passives`` and +18.97 dBm at ``ss_cold``, every corner in the
+square-law window.

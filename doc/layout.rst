@@ -182,7 +182,8 @@ diffusion areas per net and leaving out the dummies. Every capacitor is kept.
 ``extracted`` key, and the sign-off matches it against the schematic before
 each run. The sign-off's table then says "met on the schematic" for rows run
 on it, although the figures are those of the drawn core: S11 at tt reads
--15.22 dB there and -19.42 dB with ``--schematic``.
+-15.16 dB there and -19.74 dB with ``--schematic`` (``make extraction-compare`` on commit
+012637b).
 
 ``signoff/lna_core.toml`` lists the drawn core alone: both DRC decks, LVS and
 the locked ``core_gm`` row on the sign-off's own extraction, one transistor
@@ -224,9 +225,9 @@ pytest suite) took 526 s on commit 092d784 and 485 s on bb7b964 on this
 Schematic against extracted
 ---------------------------
 
-``signoff sim signoff/lna.toml ac --corner C --samples 0`` at every corner on
-commit 121191d, once on the drawn core and once with ``--schematic``. The
-schematic has no wire loads:
+``make extraction-compare`` on commit 012637b runs ``ac`` and ``noise`` at
+every corner, once on the drawn core and once on the schematic, which has
+no wire loads:
 
 .. list-table::
    :header-rows: 1
@@ -236,42 +237,54 @@ schematic has no wire loads:
      - gm, mS, extracted
      - S11, dB, schematic
      - S11, dB, extracted
+     - NF, dB, schematic
+     - NF, dB, extracted
    * - tt
-     - 37.03
-     - 36.51
-     - -19.42
-     - -15.22
+     - 37.29
+     - 36.72
+     - -19.74
+     - -15.16
+     - 2.29
+     - 2.44
    * - ss_cold
-     - 36.14
-     - 35.19
-     - -17.80
-     - -12.97
+     - 36.41
+     - 35.40
+     - -17.89
+     - -12.87
+     - 1.90
+     - 2.06
    * - ff_hot
-     - 35.46
-     - 35.18
-     - -18.77
-     - -16.75
+     - 35.69
+     - 35.37
+     - -19.14
+     - -16.80
+     - 2.94
+     - 3.08
    * - sf_hot
-     - 34.82
-     - 33.75
-     - -15.24
-     - -10.80
+     - 35.01
+     - 33.88
+     - -15.17
+     - -10.68
+     - 2.85
+     - 3.09
    * - fs_cold
-     - 38.64
-     - 38.45
-     - -16.54
-     - -18.17
+     - 38.95
+     - 38.72
+     - -16.66
+     - -18.44
+     - 1.95
+     - 2.04
    * - ff_hot_high_passives
-     - 34.86
-     - 33.84
-     - -16.39
-     - -11.56
+     - 35.05
+     - 33.97
+     - -16.38
+     - -11.44
+     - 2.87
+     - 3.10
 
-S11 still loses the most, about 4.4 dB at ``sf_hot``, where the previous
-drawing read -8.29 dB. Two mismatch samples at ``sf_hot`` (``--samples 2``)
-read -10.84 and -10.64 dB and 33.56 and 33.50 mS. NF at ``sf_hot`` reads
-3.09 dB (``noise``), and ``stability`` gives 60.0 degrees of Rf loop margin
-there.
+S11 still loses the most, 4.5 dB at ``sf_hot``, where the previous drawing
+(coupling over the row, eleven gmB units) read -8.28 dB extracted. The
+extraction costs 0.2 to 1.1 mS of gm and up to 0.24 dB of NF.
 
 gmA's g2 null has moved with the new gate-node loads. ``iip2_diag`` on the
 drawn core of commit 121191d reads +22.5 dBm at tt, +26.8 dBm at ``ff_hot``,

@@ -189,8 +189,16 @@ it measures the circuit. ``make iip2-diag`` runs ``iip2`` and this deck
 (``iip2_diag_window``, with its reading printed outside the window too) at
 the five corners of the specification.
 
-On the schematic the same decks read +28.0, +23.2, +29.2, +32.4 and
-+29.9 dBm. The drawn core first read less (+9.2 dBm at
+``make iip2-diag`` on commit 012637b reads +15.26, +18.97, +22.41, +19.31
+and +16.10 dBm for ``iip2_diag_window`` at tt, ``ss_cold``, ``ff_hot``,
+``sf_hot`` and ``fs_cold``, every run in the window, and the ``iip2`` deck
+beside it reads +4.25, -3.21, +4.15, -2.38 and +10.83 dBm, every run outside
+the window. The stronger inverter of that commit moved gmA's null away from
+tt, where the circuit's own g2 is now 9.9 mA/V^2 (design notes and design
+failures).
+
+On the schematic of an earlier core the same decks read +28.0, +23.2, +29.2,
++32.4 and +29.9 dBm. The drawn core first read less (+9.2 dBm at
 ``ff_hot_high_passives``), because the capacitance of gmA's PMOS gate node
 moved its g2 null; gmA's coupling capacitor was widened for it (IIP2 attempt
 5). ``ss_cold`` is the lowest of the five corners now.
@@ -221,8 +229,7 @@ switches). The deck runs twice with the Rx tone inverted and takes half the
 sum of the two spectra of i_d at 729 MHz, which removes the Rx tone and
 keeps IM2 once. IM2 is referred to the input through the gm of the same deck,
 and IIP2 = P_Tx + P_blocker - P_IM2. ``make two-tone`` on the drawn core at
-commit f4a412b, with the linear output loops, gave (the fit from the
-sign-off runs of the same commit):
+commit 012637b gave (the fit from ``make iip2-diag`` on the same commit):
 
 .. list-table::
    :header-rows: 1
@@ -232,17 +239,19 @@ sign-off runs of the same commit):
      - IIP2, two tones
      - IIP2, ``iip2_diag`` fit
    * - tt
-     - -90.2
-     - +34.2 dBm
-     - +28.5 dBm
+     - -79.0
+     - +23.0 dBm
+     - +15.3 dBm
    * - ss_cold (for information)
-     - -72.6
-     - +16.6 dBm
-     - +17.3 dBm
+     - -71.2
+     - +15.2 dBm
+     - +19.0 dBm
 
-At tt the two-tone figure lies 5.7 dB above the fit, and at ``ss_cold``
-0.7 dB below it. With the slew-boosted loops before (commit c466bbd) the
-same check read +34.0 and +17.2 dBm. On the schematic, before gmA's coupling was
+At tt the two-tone figure lies 7.7 dB above the fit, and at ``ss_cold``
+3.7 dB below it. The previous core (eleven gmB units, three inverter units,
+commit f4a412b) read +34.2 and +16.6 dBm in the same check, against fits of
++28.5 and +17.3 dBm, and with the slew-boosted loops before (commit c466bbd)
++34.0 and +17.2 dBm. On the schematic, before gmA's coupling was
 widened, the same check read +26.7 dBm at tt (fit +28.0) and +11.6 dBm at
 ``ss_cold`` (fit +23.2), where ``x`` swings about 8 times the input and the
 units run with the least overdrive. We have not separated the two stages'

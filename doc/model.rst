@@ -49,7 +49,7 @@ The ``model`` bench (``measure/model_bench.py``, a command bench of
 it runs at, through signoff's header and netlists, so the drawn core's
 extraction is in every fit:
 
-- g1 and f_p through |gm| at 600 and 960 MHz from ``.ac``
+- g1 and f_p through ``|gm|`` at 600 and 960 MHz from ``.ac``
   (``benches/model_ac.sp``). Nothing at 729 MHz goes into the fit.
 - v_n from ``.noise`` at 729 MHz (``benches/model_noise.sp``), referred to
   v_s with the source resistor silent.
@@ -61,7 +61,7 @@ extraction is in every fit:
   model's terminal capacitance at V_DS = 0 sets the second harmonic
   (``doc/linearity.rst``), and the model must carry the circuit's g2, not
   the step's.
-- The real model takes |g2| and |g3| with the sign of their real part
+- The real model takes ``|g2|`` and ``|g3|`` with the sign of their real part
   against g1, so g3 < 0 means compression.
 
 The bench then writes ``lna_model.txt``, builds the testbench with Verilator

@@ -4,7 +4,7 @@ Stability
 Rf loop
 -------
 
-With ``rfin`` open the inverter and Rf form a loop of gain near |Av|. The
+With ``rfin`` open the inverter and Rf form a loop of gain near ``|Av|``. The
 ``stability`` bench drives a second instance of ``lna`` with an AC current
 alone into its open input, and reads the loop's margin (``pm_deg``) from the
 impedance into ``rfin``. No loop is broken inside the core, so the bench runs

@@ -57,5 +57,39 @@ resistance and capacitance of 68.1 ohm and 1.36 pF at tt, and 87.5 ohm and
 capacitance would give about -13 dB, so the miss comes from the real part,
 which the high resistor corner and the slow NMOS lift, more than from the
 capacitance. Lowering Rf, or giving the inverter more gm within the power
-limit, are the first things to try. No attempt has been made yet.
+limit, are the first things to try.
+
+Attempt 3: more inverter gm, ten gmB units, coupling beside the row
+--------------------------------------------------------------------
+
+The aim was S11 of at most -9.5 dB (1.5 dB of margin) at every corner and
+over the ten mismatch samples at ``sf_hot``, on the extracted core, at the
+same power.
+
+What changed:
+
+* The inverter has four NMOS units and a 400 um PMOS (three and 300 um
+  before), so it carries a third more current at the same V_GS.
+* gmB has ten units instead of eleven, which pays for that current and takes
+  one unit's gate capacitance off ``rfin``. Rf stays at 475 ohm.
+* gmA is two half units about the row's centre, with its PMOS halves at
+  55 um to keep its second-order null (design notes).
+* Every stage couples through ``cap_mim_m3_1`` in a bank above the row, over
+  field only, so no bottom plate lies over the row's wiring. The gate node of
+  gmB lost 128 fF of wiring capacitance and the inverter's 55 fF (layout
+  notes).
+
+Figures, ``signoff sim signoff/lna.toml ac --samples 0`` at the six corners
+and ``signoff sim signoff/lna.toml ac --corner sf_hot --samples 10`` on the
+drawn core of commit 012637b: -10.68 dB at worst without mismatch
+(``sf_hot``), -11.44 dB at ``ff_hot_high_passives``, -12.87 dB at
+``ss_cold`` and -15.16 dB at tt, and -10.79 to -10.38 dB over the ten samples
+at ``sf_hot``. gm is at least 33.89 mS and NF at most 3.10 dB. The row is met
+with 0.88 dB to spare over the -9.5 dB aim. The own rows ``s11_margin`` and
+``s11_mismatch_sf_hot`` now hold S11 at -9.5 dB, and the sign-off figures
+are in the datasheet.
+
+On an estimate made before the new drawing (the previous extraction edited
+to these sizes) the same sizes read -9.84 dB. Most of the gain came from
+the coupling bank, not from the sizes alone.
 

@@ -4,8 +4,9 @@ An inductorless low-noise transconductance amplifier for the 600 to 960 MHz
 cellular receive bands on SKY130. A CMOS inverter with a res_high_po feedback
 resistor matches the 50 ohm antenna. A push-pull gmA stage senses the
 inverter's output and a cascoded push-pull gmB stage senses the input. Both
-are built from one cascoded unit, one unit for gmA and eleven for gmB, so
-their ratio is the unit count. Each stage drives one side of a passive mixer
+are built from one cascoded unit, gmB from ten units and gmA from two half
+units, so their ratio is the unit count (gmA's PMOS halves carry one finger
+more each, which places its second-order null). Each stage drives one side of a passive mixer
 through a 20 pF coupling capacitor and a held-on switch. The inverter's
 channel noise appears in phase at both nodes and cancels in the differential
 output, so the noise figure stays low without a coil. No DC flows into the
@@ -18,11 +19,11 @@ A constant-gm beta-multiplier bias with start-up sets every current.
                   |                                              |
 rfin --+----------+-------------------------+             +------+------+
   |    |   lna_inv (CMOS, Rf)  x            |  lna_gma    |             |
-  |    +---|>o---+-----------+---------[1 unit]--- ip --||--[sw lop]-- outp --> TIA
+  |    +---|>o---+-----------+--------[2 halves]--- ip --||--[sw lop]-- outp --> TIA
   |    |         |           |                      |
   |    +--/\/\---+  Rf       |                      +--/\/\-- sense_a
   |                          |
-  +---------------------[11 units, cascoded]--- in --||--[sw lon]-- outn --> TIA
+  +---------------------[10 units, cascoded]--- in --||--[sw lon]-- outn --> TIA
                              lna_gmb            |
                                                 +--/\/\-- sense_b
 lna_bias: beta multiplier, start-up, inverter current loop, output loops (sense_a, sense_b),
@@ -37,12 +38,13 @@ The design choices and the runs behind them are in `doc/design.rst`.
 The core (`lna_core`: inverter and Rf, gmA, gmB, the coupling and output
 capacitors, the sense and gate-feed resistors and the switch pair) is drawn
 by `layout/lna_core.tcl` in Magic with the kit's device generators, and
-every figure below is taken on its extraction. It is 250 by 175 um
-(43,775 um^2). The switches sit under their 20 pF output capacitors at the
-bottom, mirror-symmetric; above them gmA's unit stands in the middle of
-gmB's eleven in one row with dummy units at both ends, the inverter at its
-left end and the coupling capacitors over it on met4/met5; the resistor
-array is at the right. `doc/layout.rst` gives the floorplan, the extraction,
+every figure below is taken on its extraction. It is 254.6 by 236.4 um
+(60,187 um^2). The switches sit under their 20 pF output capacitors at the
+bottom, mirror-symmetric. Above them the row holds gmB's ten units and
+gmA's two half units on one centroid, with dummy units at both ends and the
+inverter at its left end. The stage coupling capacitors (cap_mim_m3_1)
+stand in a bank above the row, over field only, and the resistor array is
+at the right. `doc/layout.rst` gives the floorplan, the extraction,
 the run times and the schematic figures beside the extracted ones.
 
 ![layout of lna_core](doc/lna_core_layout.png)

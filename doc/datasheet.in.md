@@ -12,7 +12,7 @@ constant-gm bias with its own start-up sets every current, and there is one
 gain setting.
 
 The core (inverter, gmA, gmB, the coupling capacitors and the switch pair) is
-drawn, 250 by 175 um, and is simulated from its extraction. The bias
+drawn, 254.6 by 236.4 um, and is simulated from its extraction. The bias
 (`lna_bias`) and the supply decoupling (`lna_decap`) are not drawn yet and
 are simulated from their schematics.
 
@@ -22,7 +22,7 @@ Each figure in the text names its source:
 |---|---|---|
 | sign-off | the sign-off runs named under Sign-off results, from which every table there is generated | core extracted, bias and decoupling from schematics |
 | pad sweep | `make pad-allowance` on commit 542106d | as sign-off |
-| two-tone | `make two-tone`, recorded in `doc/linearity.rst` at commit f4a412b | as sign-off |
+| two-tone | `make two-tone`, recorded in `doc/linearity.rst` at commit 012637b | as sign-off |
 | blocker records | `make model-records`, recorded in `doc/blockers.rst` | model, with transistor points as sign-off |
 | design notes | `.ac` at tt in `doc/design.rst`, commit 58e2423 | schematic |
 
@@ -311,8 +311,8 @@ by definitions that differ from our gm, so we do not compare gm.
 
 The thesis cascodes only gmB, to raise its output resistance (Section
 5.2.1), and uses the cascodes as gain-step switches (Section 5.2.2). Here
-gmA is one unit of gmB's cascoded stack (NMOS, NMOS cascode, PMOS cascode
-and PMOS), so both stages run at the same V_DS and their ratio is the unit
+gmA is two half units of gmB's cascoded stack (NMOS, NMOS cascode, PMOS
+cascode and PMOS), so both stages run at the same V_DS and their ratio is the unit
 count. In the first cut a plain gmA beside a cascoded gmB kept the ratio
 near 8.5 to 9 on the schematic (`doc/design_review.rst`, R4-3).
 
@@ -344,13 +344,22 @@ L = 0.18 um (`doc/failures.rst`).
 
 ### gm ratio and Rf
 
-gmB/gmA is 11 by unit count, one unit for gmA and eleven for gmB in one
-matched row. Rf is about 500 ohm (four res_high_po strips of five squares,
-475 ohm in a DC run), so that the cancelling condition 1 + Rf/Rs (Section
-4.1.3) comes to 10.5, near the unit ratio. The effective ratio of the two
-paths is 10.19 at 176.8 degrees, where 180 degrees is exact cancellation,
-and about 24 dB of the inverter's noise cancels. The inverter's gain |Av| is
-about 7.8 (design notes).
+gmB/gmA is 10 by unit count, ten units for gmB and two half units for gmA
+on one centroid of one matched row. Rf is four res_high_po strips of five
+squares, 475 ohm in a DC run, so the cancelling condition 1 + Rf/Rs
+(Section 4.1.3) comes to 10.5. The capacitance at `rfin` weakens the
+cancellation. A current injected at `x` moves `x` 12 times as far as `rfin`
+at tt, while the two paths stand at 8.95 to 1, so about half of the
+inverter's noise current still reaches the output. The inverter makes only
+about 9 % of the added noise, against 56 % from gmB, so Rf is chosen for
+the match, gm and noise together (design notes).
+
+The previous core had eleven gmB units and three inverter NMOS units, and
+its match kept only 0.06 dB of margin over mismatch at sf_hot, where the
+inverter's gm falls and Rf rises. A fourth inverter unit and a 400 um PMOS
+give the inverter a third more current, and the gmB unit given up keeps the
+power near 14.8 mW. Eleven units with Rf at 500 ohm would give about 2 mS
+more gm, but cost 0.9 mW and 0.85 dB of S11 at sf_hot.
 
 The thesis sets Rf at 700 ohm (|Av| = 9.6, Section 6.2) and sizes gmB/gmA to
 Rf/Rs - 1 for balanced outputs, accepting less cancellation (Section 4.1.3).
