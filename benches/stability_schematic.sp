@@ -14,10 +14,10 @@ Xgmb gate in sense_b pb_b vcasn vcasp vdd vss lna_gmb
 Xsw ip in outp outn vdd vdd vss lna_sw
 Xbias pb_inv pb_a pb_b vcasn vcasp sense_a sense_b vdd vss lna_bias
 Xdecap vdd vss lna_decap
-Cw1 gate vss 121.9f
-Cw2 x vss 129.9f
-Cw3 ip vss 92.5f
-Cw4 in vss 368.3f
+Cw1 gate vss 119.4f
+Cw2 x vss 148.2f
+Cw3 ip vss 93.9f
+Cw4 in vss 326.2f
 Cw5 outp vss 227.3f
 Cw6 outn vss 225.6f
 Cw7 sense_a vss 2.4f

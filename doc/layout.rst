@@ -61,7 +61,9 @@ devices both average to x = 126.4 um in ``lna_row`` (130.4 um in
 The same follows from the placement: column k is centred at
 46.6 + 11.4 (k + 0.5) um, the B columns 1 to 4, 6, 7 and 9 to 12 average
 k = 6.5, and the A columns 5 and 8 do too. A linear gradient along the row
-therefore moves gmA and gmB alike to first order.
+therefore moves gmA and gmB alike to first order. Commit 012637b gave each gmA PMOS
+half an eleventh finger, and the generator keeps each device centred on its
+origin, so the centres and both centroids are unchanged.
 
 The inverter stands left of the matched row: the 80-finger PMOS XM5 in the
 PMOS row and the four NMOS units XM1 to XM4 in the input row, each group
