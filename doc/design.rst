@@ -119,6 +119,12 @@ six corners on the drawing of D read S11 -10.68 dB and gm 33.89 mS at worst
 ``iip2_diag`` +11.73 dBm at worst (``ff_hot_high_passives``, every corner in
 the square-law window).
 
+The stronger inverter costs some linearity, because ``x`` swings further for
+the same input. In the sign-off runs of commit 73605ef IIP3 at tt reads
+-8.89 dBm against -7.61 dBm on the previous core (stretch goal -10 dBm), and
+``make two-tone`` reads +23.0 dBm at tt against +34.2 dBm before, still
+above the +10 dBm of the specification (``doc/linearity.rst``).
+
 .. list-table:: Candidates, worst over the six corners (corner in parentheses)
    :header-rows: 1
 
@@ -320,7 +326,7 @@ analysis but the loops bench's AC runs.
 Supply and power
 ----------------
 
-The whole IP draws 14.80 mW at tt (estimate, ``function``), of which the
+The whole IP draws 14.80 mW at tt (sign-off, ``function``), of which the
 bias takes about 0.26 mA. The previous core drew 14.68 mW (sign-off), and
 over ten mismatch samples at tt its power spread from 13.4 to 15.2 mW
 (``--samples 10``), mostly through the inverter replica's mismatch. The power
@@ -334,10 +340,10 @@ with vdd already up and every bias node held off. ``startup_us`` is the
 slower of the two, each timed from vdd at 90 percent until the supply current
 is within 2 percent and ``ip`` and ``in`` within 50 mV of their settled
 values, and ``startup_held_us`` is the held start alone. The held start is
-the slower one at every corner, 6.13 us at worst (``ff_hot_high_passives``),
-and 7.04 us at worst at the ends of the supply and temperature ranges
-(``ff_hot_high_passives`` at 1.62 V and -30 C, sign-off), on the previous
-core. With the present sizes the estimate reads 7.39 us at that point. The
+the slower one at every corner, 6.08 us at worst (``ss_cold``), and 7.02 us
+at worst at the ends of the supply and temperature ranges
+(``ff_hot_high_passives`` at 1.62 V and -30 C), in the sign-off runs of
+commit 73605ef. The
 first 2 us go to recharging ``rfin`` and the 100 pF DC block through the
 inverter and Rf, and the rest to the output loops.
 

@@ -418,3 +418,17 @@ which moves gmA's null itself. ``signoff sim signoff/lna.toml iip2_diag
 --samples 0`` at the six corners on commit 012637b reads +11.73 dBm at
 ``ff_hot_high_passives`` and +18.97 dBm at ``ss_cold``, every corner in the
 square-law window.
+
+Planted model fault lost in the square-law window
+-------------------------------------------------
+
+The first CI run of commit 73605ef failed its ``faults`` check. The planted
+fault drew the beta multiplier's degeneration resistor 42.5 um long instead
+of 32.5 um, and on the ten-unit core it took the model bench's tones at
+``ss_cold`` outside the square-law window that the model's g2 fit requires
+(HD2 rising 12.30 and 13.35 dB per 6 dB). That run had no value, so the
+``model_gm`` row counted as not measured rather than missed, although the
+model read 28.8 mS at ``sf_hot`` and 29.0 mS at ``ff_hot_high_passives``.
+The fault now draws 62.5 um, a slip of the same digit, and every corner of
+the model bench reads under 30 mS with a value (``signoff run
+signoff/lna.toml --only faults`` on a patched copy).

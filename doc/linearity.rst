@@ -79,9 +79,7 @@ nfet_01v8 of the circuit instead, the reading was +3.18 dBm (xpart 0.5) and
 Sign-off readings
 -----------------
 
-``signoff sim signoff/lna.toml iip2 --corner C --samples 0`` and the same for
-``iip2_diag``, two corners a command with ``-j 2``, at commit 33eeb08 on the
-drawn core:
+The sign-off runs of commit 73605ef on the drawn core:
 
 .. list-table::
    :header-rows: 1
@@ -93,54 +91,56 @@ drawn core:
      - ``iip2_diag``: IIP2, dBm
      - ``iip2_diag``: HD2 slopes
    * - tt
-     - +3.19
-     - 5.34, 4.64
-     - -8.09
-     - +28.6
-     - 12.03, 11.76
+     - +4.25
+     - 3.26, 4.22
+     - -10.45
+     - +15.3
+     - 11.99, 11.88
    * - ss_cold
-     - -3.85
-     - 6.28, 6.69
-     - -7.02
-     - +17.3
-     - 12.06, 12.21
+     - -3.21
+     - 4.85, 3.62
+     - -8.65
+     - +19.0
+     - 11.88, 11.24
    * - ff_hot
-     - +3.77
-     - 5.90, 5.86
-     - -7.45
-     - +34.6
-     - 11.97, 11.95
+     - +4.15
+     - 4.98, 4.43
+     - -8.50
+     - +22.4
+     - 12.18, 11.84
    * - sf_hot
-     - -2.58
-     - 5.97, 5.95
-     - -7.38
-     - +34.3
-     - 12.25, 12.12
+     - -2.38
+     - 5.14, 4.20
+     - -8.33
+     - +19.3
+     - 12.01, 11.97
    * - fs_cold
-     - +8.52
-     - 4.96, 3.89
-     - -8.53
-     - +29.2
-     - 12.02, 11.52
+     - +10.83
+     - 1.68, 13.00
+     - -12.35
+     - +16.1
+     - 11.98, 11.79
    * - ff_hot_high_passives
-     - +0.14
-     - 8.14, 9.12
-     - -4.85
-     - +11.9
-     - 11.97, 11.93
+     - -0.26
+     - 8.09, 9.04
+     - -4.91
+     - +11.7
+     - 11.96, 11.89
 
 Every ``iip2`` run lies outside the window, so the ``iip2`` row is measured
-and missed at every corner. The g2 that it fits at tt (40.8 mA/V^2) is 19
-times the circuit's own (2.16 mA/V^2 in ``iip2_diag``), so at -52 and
--46 dBm the step's harmonic lies about 25 dB above the circuit's. The
+and missed. Only the ``fs_cold`` reading lies above +10 dBm, with the lower
+slope at 1.7 dB per 6 dB. The g2 that the bench fits at tt (35.6 mA/V^2) is
+3.6 times the circuit's own (9.9 mA/V^2 in ``iip2_diag``), so at -52 and
+-46 dBm the step's harmonic still lies about 11 dB above the circuit's. On
+the previous core (commit 33eeb08) the ratio was 19, with the circuit's own
+g2 at 2.16 mA/V^2. The
 negative g4 shift is the step too, because a harmonic that grows as the
 amplitude reads as a falling HD2/V^2 in the fit.
 
-Over six mismatch samples at each of tt, sf_hot and fs_cold
-(``signoff sim signoff/lna.toml iip2 --corner tt,sf_hot,fs_cold --samples 6
--j 2`` at commit 33eeb08) the ``iip2_mismatch`` reading runs from -4.90 dBm
-(sf_hot, sample 2) to +8.36 dBm, with slopes of 2.8 to 6.5 dB per 6 dB and
-no sample in the window.
+Over six mismatch samples at each of tt, sf_hot and fs_cold the
+``iip2_mismatch`` reading runs from -3.29 dBm (sf_hot, sample 2) to
++11.52 dBm (fs_cold, sample 4), with slopes of 0.8 to 13.4 dB per 6 dB and
+no sample in the window (sign-off of commit 73605ef).
 
 Higher levels do not open a window. On the schematic, copies of the
 ``iip2`` deck from ``signoff sim`` at each corner, with the run's
@@ -201,14 +201,16 @@ On the schematic of an earlier core the same decks read +28.0, +23.2, +29.2,
 +32.4 and +29.9 dBm. The drawn core first read less (+9.2 dBm at
 ``ff_hot_high_passives``), because the capacitance of gmA's PMOS gate node
 moved its g2 null; gmA's coupling capacitor was widened for it (IIP2 attempt
-5). ``ss_cold`` is the lowest of the five corners now.
+5).
 
 Over six mismatch samples (``signoff sim signoff/lna.toml iip2_diag --corner
 tt,sf_hot,fs_cold --samples 6 -j 2`` at commit 33eeb08) on the drawn core the
 ``iip2_diag`` figure ranges from +23.4 to +37.2 dBm at tt, +24.7 to
 +31.1 dBm at ``sf_hot`` and +24.7 to +37.2 dBm at ``fs_cold``, every run
 inside the square-law window. The schematic had two ``sf_hot`` samples on
-the gm2 null, which the window refused (IIP2 attempt 4).
+the gm2 null, which the window refused (IIP2 attempt 4). With the present core the 18
+samples of the sign-off runs of commit 73605ef read +15.06 to +23.58 dBm,
+every run in the window.
 
 Scratch decks copied out of a run must keep the run's ``.spiceinit``: without
 the kit's ``ngbehavior=hsa`` the same ``iip2_diag`` deck read +12.5 dBm at
@@ -266,6 +268,7 @@ blocker bench of ``make model-records`` found that the bias takes about
 500 ns to settle under a strong blocker, and starting its own window at
 27 ns instead of 1 us moved its IIP3 by up to 0.35 dB at blockers of -25 to
 -30 dBm (``doc/blockers.rst``). The ``iip3`` row is a stretch row at
--7.59 dBm against -10 dBm, so we left its deck as it is and read its figure
+-8.89 dBm against -10 dBm (sign-off of commit 73605ef; -7.59 dBm on the previous
+core), so we left its deck as it is and read its figure
 as good to a few tenths of a dB.
 

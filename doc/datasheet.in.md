@@ -56,7 +56,7 @@ benches use 100 pF.
 The outputs are AC-coupled inside the IP, so no DC flows into the mixer
 switches or the TIA whatever the mismatch. Each stage output is held at
 vdd/2 by its own loop in `lna_bias`, within 10.3 mV at every corner and
-30.0 mV over ten mismatch samples at tt (sign-off). The DC level of `outp`
+30.1 mV over ten mismatch samples at tt (sign-off). The DC level of `outp`
 and `outn` is set by the TIA alone.
 
 Every bench holds the TIA virtual ground at 0.6 V, loads each output with a
@@ -85,24 +85,25 @@ enable input, so the IP draws its current whenever vdd is up.
 
 - Start-up, from vdd at 90 % of a 10 us ramp until the supply current and
   both stage outputs have settled, or from vdd already up with every bias
-  node off, whichever is slower, takes at most 6.13 us at the corners
-  (ff_hot_high_passives, the held start), at most 7.04 us at every process
+  node off, whichever is slower, takes at most 6.08 us at the corners
+  (ss_cold, the held start), at most 7.02 us at every process
   corner with 1.62 and 1.98 V and -30 and 110 C (ff_hot_high_passives at
   1.62 V and -30 C), and at most 4.57 us over ten mismatch samples at tt
   (sign-off).
 - After a supply step from 1.62 to 1.98 V or back (100 ns edges) the supply
-  current and both stage outputs settle within 4.84 us, and after a 1 us,
+  current and both stage outputs settle within 4.77 us, and after a 1 us,
   0 dBm burst at 699 MHz both outputs are back within 50 mV of their level
-  within 3.01 us, at every corner (sign-off). The output loops hold no slew
+  within 2.93 us, at every corner (sign-off). The output loops hold no slew
   boost or threshold and settle without a limit cycle (`doc/stability.rst`).
-- gm moves by at most 1.67 dB over supply and temperature within one process
+- gm moves by at most 1.65 dB over supply and temperature within one process
   corner (ff_hot_high_passives, sign-off).
 
 ## Power
 
-The IP draws 14.68 mW at tt, 1.8 V and 27 C, bias included (sign-off, from a
+The IP draws 14.80 mW at tt, 1.8 V and 27 C, bias included (sign-off, from a
 transient of the whole IP). Over ten mismatch samples at tt the design notes
-give 13.4 to 15.2 mW on the schematic (commit bd2ca15). The specification's
+gave 13.4 to 15.2 mW on the schematic of an earlier core (commit bd2ca15),
+mostly through the inverter replica's mismatch. The specification's
 limit is 16 mW at tt.
 
 ## Sign-off results
@@ -130,16 +131,16 @@ cell simulated from the netlist that its `extracted` key names.
 The inverter and Rf set the real part of the input near 50 ohm. The IP's own
 capacitance lies in parallel, mostly the gmB gates and the parasitic
 capacitance of the PMOS gate nodes, which the coupling capacitors pass to the
-input. At 960 MHz (pad sweep):
+input. At 960 MHz (`make pad-allowance` on commit 012637b):
 
 | Corner | Input capacitance, pF | `rfin` DC, V |
 |---|---|---|
-| tt | 1.363 | 0.874 |
-| ss_cold | 1.465 | 0.883 |
-| ff_hot | 1.327 | 0.880 |
-| sf_hot | 1.536 | 0.819 |
-| fs_cold | 1.218 | 0.932 |
-| ff_hot_high_passives | 1.501 | 0.840 |
+| tt | 0.954 | 0.874 |
+| ss_cold | 1.078 | 0.883 |
+| ff_hot | 0.910 | 0.880 |
+| sf_hot | 1.159 | 0.819 |
+| fs_cold | 0.782 | 0.932 |
+| ff_hot_high_passives | 1.111 | 0.841 |
 
 The chip's pad and ESD structure add their capacitance in parallel. The pad
 sweep places a capacitor `c_pad` from `rfin` to vss beside the IP and reads
@@ -148,33 +149,29 @@ ff_hot_high_passives, for every value):
 
 | c_pad | S11, dB | gm, mS | NF, dB |
 |---|---|---|---|
-| 0 | -8.285 | 34.02 | 3.218 |
-| 50 fF | -8.155 | 33.97 | 3.242 |
-| 100 fF | -8.027 | 33.92 | 3.266 |
-| 125 fF | -7.964 | 33.90 | 3.278 |
-| 200 fF | -7.775 | 33.82 | 3.316 |
-| 0.5 pF | -7.054 | 33.48 | 3.477 |
-| 1 pF | -5.991 | 32.82 | 3.775 |
-| 2 pF | -4.362 | 31.23 | 4.453 |
+| 0 | -10.68 | 33.88 | 3.097 |
+| 50 fF | -10.51 | 33.85 | 3.117 |
+| 100 fF | -10.34 | 33.82 | 3.137 |
+| 125 fF | -10.26 | 33.80 | 3.148 |
+| 200 fF | -10.00 | 33.75 | 3.180 |
+| 0.5 pF | -9.04 | 33.51 | 3.318 |
+| 1 pF | -7.62 | 33.02 | 3.580 |
+| 2 pF | -5.48 | 31.73 | 4.199 |
 
-**The pad and ESD structure may add at most 0.1 pF at `rfin`.** S11 at
-sf_hot sets this alone, at about 2.6 dB per pF. gm stays above 30 mS up to
-2 pF, and NF passes 4 dB between 1 and 2 pF. The sweep models the pad as a
-lossless linear capacitor, so the resistance and junction nonlinearity of
-the real ESD structure must be checked on the chip. A chip that adds more
-than 0.1 pF will miss the specification's S11 at sf_hot unless the IP's
-input comes closer to 50 ohm.
+**The pad and ESD structure may add at most 0.5 pF at `rfin`.** S11 at
+sf_hot sets this alone, at about 3 dB per pF. Up to about 0.35 pF the IP
+keeps its own 1.5 dB of S11 margin. gm stays above 30 mS up to 2 pF, and NF
+passes 4 dB between 1 and 2 pF. The sweep models the pad as a lossless
+linear capacitor, so the resistance and junction nonlinearity of the real
+ESD structure must be checked on the chip.
 
-The allowance holds for nominal devices only. Over ten mismatch samples at
-sf_hot the IP alone reads -8.39 to -8.06 dB (row `s11_mismatch_sf_hot`,
-sign-off), and an earlier set of ten samples read -8.56 to -7.95 dB with two
-outside -8 dB. At 960 MHz the input there is 87.5 ohm in
-parallel with 1.54 pF, against 68.1 ohm and 1.36 pF at tt (sign-off `ac`
-files), so the real part, not the capacitance, costs most of the margin.
+The allowance holds for nominal devices. Over ten mismatch samples at
+sf_hot the IP alone reads -10.79 to -10.38 dB (row `s11_mismatch_sf_hot`,
+sign-off), so mismatch takes about 0.3 dB of the margin.
 
-With `rfin` open the Rf loop keeps at least 62.2 degrees of phase margin, and
+With `rfin` open the Rf loop keeps at least 59.1 degrees of phase margin, and
 the real part of the input impedance stays positive from 10 MHz to 20 GHz
-(at least 0.33 ohm, sign-off). The IP is therefore stable with any passive
+(at least 0.36 ohm, sign-off). The IP is therefore stable with any passive
 source.
 
 ## Linearity
@@ -189,17 +186,17 @@ the kit's nfet_01v8 model steps the terminal capacitance of each switch by
 at commit 360d76a, 0.6 V common mode, five corners). The step adds a
 second harmonic that grows with the tone amplitude rather than its square,
 and the charge partition plays no part in it. On the drawn core the `iip2`
-bench reads -3.85 dBm (ss_cold) to +8.52 dBm (fs_cold), with the harmonic
-rising only 3.9 to 9.1 dB per 6 dB, outside the window at every corner
-(`signoff sim` of the `iip2` bench at commit 33eeb08). On the schematic no
+bench reads -3.21 dBm (ss_cold) to +10.83 dBm (fs_cold), with the harmonic
+rising 1.7 to 13.0 dB per 6 dB over its two steps, outside the window at
+every corner (sign-off). On the schematic no
 set of levels gave a square law at every corner. The `iip2` and
 `iip2_mismatch` rows are therefore missed and stay open
 (`doc/linearity.rst`).
 
 The `iip2_diag` rows stand in for them. They run the same tones through the
 drawn core with each switch held off V_DS = 0 by about 1.7 mA of DC from the
-bench, and every run passes the square-law check. They read +28.50 dBm at tt
-and +11.90 dBm at worst (ff_hot_high_passives), and +24.34 dBm at worst over
+bench, and every run passes the square-law check. They read +15.26 dBm at tt
+and +11.73 dBm at worst (ff_hot_high_passives), and +15.06 dBm at worst over
 six mismatch samples at each of tt, sf_hot and fs_cold (sign-off), against
 the +10 dBm limit.
 
@@ -210,16 +207,16 @@ the same run (two-tone).
 
 | Corner | IM2 at the input, dBm | IIP2, two tones, dBm | IIP2, `iip2_diag` fit, dBm |
 |---|---|---|---|
-| tt | -90.2 | +34.2 | +28.5 |
-| ss_cold, for information | -72.6 | +16.6 | +17.3 |
+| tt | -79.0 | +23.0 | +15.3 |
+| ss_cold, for information | -71.2 | +15.2 | +19.0 |
 
-At tt the two-tone figure lies 5.7 dB above the fit, and at ss_cold 0.7 dB
+At tt the two-tone figure lies 7.7 dB above the fit, and at ss_cold 3.7 dB
 below it.
 
 ### IIP3
 
 IIP3 from a two-tone transient at tt, with Tx at 699 MHz (-26 dBm) and the
-blocker at 714 MHz (-30 dBm), is -7.61 dBm against the specification's
+blocker at 714 MHz (-30 dBm), is -8.89 dBm against the specification's
 stretch goal of -10 dBm (sign-off). The iip3 deck analyses a window that
 starts 27 ns after the tones, and a blocker deck that waits 1 us for the
 bias moved IIP3 by up to 0.35 dB at similar levels (blocker records), so
@@ -228,7 +225,8 @@ take this figure as good to a few tenths of a dB.
 ### Under a blocker
 
 With a 699 MHz blocker and a small 729 MHz tone through the drawn core
-(blocker records, transistor figures, tt and ss_cold):
+(blocker records of the previous core with eleven gmB units, transistor
+figures, tt and ss_cold; `make model-records` was not rerun on this core):
 
 | Blocker, dBm | Compression, dB | Desense, dB | IIP3, dBm | IIP2, dBm |
 |---|---|---|---|---|
@@ -296,11 +294,11 @@ gm2 null (Section 4.1.4).
 | Figure | Thesis, Table 6.3 (Section 6.2.1) | This IP, tt | This IP, worst corner |
 |---|---|---|---|
 | Supply | 1 V | 1.8 V | 1.62 to 1.98 V |
-| Supply current or power | 9.3 mA at 1 V | 14.68 mW | |
-| S11 | -13.3 dB at 1 GHz | -11.22 dB | -8.28 dB |
-| NF | 1.62 dB at 1 GHz | 2.52 dB | 3.22 dB |
-| IIP2, two tones | +16.2 dBm | +34.2 dBm | +16.6 dBm (ss_cold, the only other corner run) |
-| IIP3 | -4.3 dBm | -7.61 dBm | |
+| Supply current or power | 9.3 mA at 1 V | 14.80 mW | |
+| S11 | -13.3 dB at 1 GHz | -15.16 dB | -10.68 dB |
+| NF | 1.62 dB at 1 GHz | 2.44 dB | 3.10 dB |
+| IIP2, two tones | +16.2 dBm | +23.0 dBm | +15.2 dBm (ss_cold, the only other corner run) |
+| IIP3 | -4.3 dBm | -8.89 dBm | |
 | Gain control | 0, -6 and -12 dB | none | |
 
 This IP's figures come from the sign-off and the two-tone run. The thesis
@@ -318,7 +316,7 @@ near 8.5 to 9 on the schematic (`doc/design_review.rst`, R4-3).
 
 Four devices must fit in 1.62 V at -30 C. With each stage output held at
 vdd/2, each half of the stack has about 0.81 V. The smallest V_DS - V_DSAT
-of any stack device is 123.5 mV at ss_cold and 103.9 mV at ff, 110 C and
+of any stack device is 123.5 mV at ss_cold and 101.6 mV at ff, 110 C and
 1.62 V, against our own limit of 50 mV (sign-off).
 
 The cascode gates `vcasn` and `vcasp` come from replicas at the stack's own
@@ -332,8 +330,8 @@ R3-5).
 The thesis puts the fT of its devices in the range of 100 GHz (Section 2.2)
 and uses 80 nm gain devices (Section 5.2.2). SKY130's shortest channel is
 0.15 um and its fT is far lower, so the same gm comes with far more gate
-capacitance. The input capacitance, 1.22 to 1.54 pF here, therefore sets S11
-and NF at 960 MHz and leaves the chip only 0.1 pF for its pad. The thesis
+capacitance. The input capacitance, 0.78 to 1.16 pF here, therefore sets S11
+and NF at 960 MHz and leaves the chip 0.5 pF for its pad. The thesis
 already found the gmB gates limiting the match (Sections 4.1.2 and 4.1.5)
 and the cancellation weakening as the input capacitance shunts the source
 (Section 4.1.3).
@@ -366,7 +364,7 @@ Rf/Rs - 1 for balanced outputs, accepting less cancellation (Section 4.1.3).
 We keep the cancelling ratio and accept unbalanced outputs. A ratio below
 1 + Rf/Rs would trade noise for gm, because gmA's current is worth about
 |Av| times as much as gmB's while the inverter's noise and second-order
-distortion no longer cancel. The worst corner gives 34.02 mS against 30 mS
+distortion no longer cancel. The worst corner gives 33.88 mS against 30 mS
 (sign-off), so we did not need the trade.
 
 ### Output coupling and DC loops
@@ -377,7 +375,7 @@ Here each stage output reaches its switch through 20 pF of MIM, and an
 output loop per stage senses the output through 50 kohm and sets the
 stage's PMOS mirror to hold it at vdd/2. Replica bias legs, tried first, let
 179 to 518 uA of DC reach the TIA over five mismatch samples at tt on the
-first cut's schematic (`doc/design_review.rst`, R3-1). The output loops keep at least 57.3 degrees
+first cut's schematic (`doc/design_review.rst`, R3-1). The output loops keep at least 54.1 degrees
 of phase margin at both supply ends (loop b at ss_cold and 1.98 V,
 sign-off). Their amplifiers are linear over about 1.3 V of error and need no
 slew help, because the switched slew boosts of an earlier version held limit
