@@ -430,5 +430,5 @@ of 32.5 um, and on the ten-unit core it took the model bench's tones at
 ``model_gm`` row counted as not measured rather than missed, although the
 model read 28.8 mS at ``sf_hot`` and 29.0 mS at ``ff_hot_high_passives``.
 The fault now draws 62.5 um, a slip of the same digit, and every corner of
-the model bench reads under 30 mS with a value (``signoff run
-signoff/lna.toml --only faults`` on a patched copy).
+the model bench reads a value under 30 mS (21.87 to 26.78 mS in the CI run
+of commit ee69755).

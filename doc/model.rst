@@ -81,10 +81,9 @@ gm at least 30 mS), since chip simulations see the model's gain and not the
 transistors'. The planted fault ``tests/faults/bias_resistor_length.patch``
 draws the beta multiplier's degeneration resistor 62.5 um long instead of
 32.5 um. Every current follows it, the transistors lose about 3 dB of gm,
-and the refitted model carries the loss into ``model_gm``. ``signoff run
-signoff/lna.toml --only faults`` on a copy of commit 73605ef with the patch
-read a transistor gm of 22.1 to 26.9 mS over the six corners of the model
-bench (33.9 to 38.7 mS without it), under 30 mS at every corner. The first
+and the refitted model carries the loss into ``model_gm``. In the CI run of
+commit ee69755 the model reads 21.87 to 26.78 mS with the patch over the six
+corners (33.49 to 38.25 mS without it), under 30 mS at every corner. The first
 version drew 42.5 um, which left the model's tones at ``ss_cold`` outside
 the square-law window on the ten-unit core, so the row had no value there
 and the fault did not count as caught (design failures).
