@@ -299,8 +299,9 @@ over temperature, and an error amplifier drives ``pb_inv``. The inverter
 carries 2.29 mA at tt, 1.88 mA at ``ss_cold``, 2.94 mA at ``ff_hot``,
 2.16 mA at ``sf_hot``, 2.56 mA at ``fs_cold`` and 2.15 mA at
 ``ff_hot_high_passives`` (sim, dc bench operating point). Transconductance
-then stays between 35.04 mS (``sf_hot``) and 38.96 mS (``fs_cold``) over
-the six corners (sim).
+then stays between 35.01 mS (``sf_hot``) and 38.95 mS (``fs_cold``) over
+the six corners on the schematic (``make extraction-compare`` on commit
+012637b).
 
 Each output loop senses its stage output through the 50 kohm sense resistor
 and a 0.8 pF filter capacitor, compares it with ``vset`` (vdd/2 from a

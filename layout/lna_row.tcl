@@ -21,21 +21,6 @@ proc row_rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# A contact centred on (x, y) with its own pads on both layers.
-proc row_via {via x y} {
-    switch $via {
-        via1 {set cut 0.26; set pads {metal1 0.38 metal2 0.38}}
-        via2 {set cut 0.28; set pads {metal2 0.40 metal3 0.40}}
-        via3 {set cut 0.32; set pads {metal3 0.50 metal4 0.50}}
-    }
-    foreach {layer size} $pads {
-        set h [expr {$size / 2.0}]
-        row_rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    }
-    set h [expr {$cut / 2.0}]
-    row_rect $via [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
 # gencell drops the instance at the box corner. Moving it by half its bounding box puts the
 # diffusion centre at (x, y), since the generated cell is symmetric about its origin.
 proc row_place {name x y} {
@@ -478,8 +463,8 @@ proc draw_lna_row {} {
         }
         foreach xb $drops {
             row_rect metal3 [expr {$xb - 0.2}] [expr {$track_y - 0.2}] [expr {$xb + 0.2}] [expr {$bank_y + 0.5}]
-            row_via via2 $xb $track_y
-            row_via via1 $xb $track_y
+            core_via via2 $xb $track_y
+            core_via via1 $xb $track_y
         }
         dict lappend bank $group $drops
     }
@@ -511,14 +496,14 @@ proc draw_lna_row {} {
     lassign [dict get $bank a] x0 group_w stacks sheet_w sheet_h
     set l [lindex [dict get $coupling_caps a] 2]
     set entry [expr {$bank_y + $l / 2.0}]
-    row_via via2 $riser_x [expr {$x_y + 0.25}]
-    row_via via3 $riser_x [expr {$x_y + 0.25}]
+    core_via via2 $riser_x [expr {$x_y + 0.25}]
+    core_via via3 $riser_x [expr {$x_y + 0.25}]
     row_rect metal4 [expr {$riser_x - 0.5}] $x_y [expr {$riser_x + 0.5}] [expr {$entry + 0.75}]
     row_rect metal4 [expr {$x0 + $group_w - 1.0}] [expr {$entry - 0.75}] [expr {$riser_x + 0.5}] [expr {$entry + 0.75}]
 
     # rfin enters on the met3 island at the left edge, down to the rfin gate track.
     row_rect metal3 -1.8 1.6 1.2 3.7
-    row_via via3 -1.05 2.65
+    core_via via3 -1.05 2.65
     row_rect via2 0.25 1.8 0.53 2.08
     row_rect metal2 0.1 1.7 1.7 2.9
     row_rect via1 1.3 [expr {$rfin_y + 0.1}] 1.56 [expr {$rfin_y + 0.4}]
