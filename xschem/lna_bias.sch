@@ -97,9 +97,9 @@ N 2080 0 2060 0 {lab=vss}
 C {devices/lab_pin.sym} 2060 0 0 0 {name=l18 lab=vss}
 T {1.41 um wide for matching, sets 9.4 uA at tt} 2060 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=ref_source
-L=1
-W=10
-nf=2
+L=4
+W=40
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -118,11 +118,11 @@ N -20 420 -40 420 {lab=pgate}
 C {devices/lab_pin.sym} -40 420 0 0 {name=l21 lab=pgate}
 N 20 420 80 420 {lab=vdd}
 C {devices/lab_pin.sym} 80 420 0 1 {name=l22 lab=vdd}
-T {two PMOS fingers, 4.7 uA each, L = 1 um} -40 500 0 0 0.25 0.25 {}
+T {eight fingers, 9.4 uA, L = 4 um for matching} -40 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 420 0 0 {name=mirror_diode
-L=1
-W=10
-nf=2
+L=4
+W=40
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -245,9 +245,9 @@ C {devices/lab_pin.sym} 1680 2470 0 1 {name=l52 lab=vss}
 T {own decoupling of vset} 1640 2500 0 0 0.25 0.25 {}
 T {INVERTER CURRENT LOOP} -60 3260 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3420 0 0 {name=inv_target_source
-L=1
-W=35
-nf=7
+L=4
+W=140
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -266,11 +266,11 @@ N -20 3420 -40 3420 {lab=pgate}
 C {devices/lab_pin.sym} -40 3420 0 0 {name=l55 lab=pgate}
 N 20 3420 80 3420 {lab=vdd}
 C {devices/lab_pin.sym} 80 3420 0 1 {name=l56 lab=vdd}
-T {seven fingers, 33 uA, PTAT share} -40 3500 0 0 0.25 0.25 {}
+T {28 fingers, 33 uA, PTAT share} -40 3500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 3420 0 0 {name=inv_target
-L=1
-W=8
-nf=2
+L=4
+W=24
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -289,11 +289,11 @@ N 400 3420 380 3420 {lab=inv_target}
 C {devices/lab_pin.sym} 380 3420 0 0 {name=l59 lab=inv_target}
 N 440 3420 500 3420 {lab=vss}
 C {devices/lab_pin.sym} 500 3420 0 1 {name=l60 lab=vss}
-T {W/L 8, long enough to match, V_GS near x} 380 3500 0 0 0.25 0.25 {}
+T {W/L 6 at L = 4 um, V_GS near x} 380 3500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 3420 0 0 {name=inv_replica_p
 L=0.18
-W=10
-nf=2
+W=40
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -312,11 +312,11 @@ N 820 3420 800 3420 {lab=pb_inv}
 C {devices/lab_pin.sym} 800 3420 0 0 {name=l63 lab=pb_inv}
 N 860 3420 920 3420 {lab=vdd}
 C {devices/lab_pin.sym} 920 3420 0 1 {name=l64 lab=vdd}
-T {two inverter PMOS fingers, 1/30, at the real V_SD} 800 3500 0 0 0.25 0.25 {}
+T {eight inverter PMOS fingers at the real V_SD, wide against mismatch of the supply power} 800 3500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 3420 0 0 {name=inv_replica_n
-L=1
-W=8
-nf=2
+L=4
+W=96
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -335,9 +335,9 @@ N 1240 3420 1220 3420 {lab=inv_ret}
 C {devices/lab_pin.sym} 1220 3420 0 0 {name=l67 lab=inv_ret}
 N 1280 3420 1340 3420 {lab=vss}
 C {devices/lab_pin.sym} 1340 3420 0 1 {name=l68 lab=vss}
-T {matched to inv_target} 1220 3500 0 0 0.25 0.25 {}
+T {four inv_target units} 1220 3500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1680 3420 0 0 {name=inv_share
-L=126
+L=31.5
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -347,7 +347,7 @@ N 1680 3450 1680 3470 {lab=vss}
 C {devices/lab_pin.sym} 1680 3470 0 1 {name=l70 lab=vss}
 N 1660 3420 1640 3420 {lab=vss}
 C {devices/lab_pin.sym} 1640 3420 0 0 {name=l71 lab=vss}
-T {V_GS/R share, 22 uA, flattens the inverter current over temperature} 1640 3500 0 0 0.25 0.25 {}
+T {V_GS/R share, 100 uA, flattens the inverter current over temperature} 1640 3500 0 0 0.25 0.25 {}
 C {devices/vsource.sym} 2100 3420 0 0 {name=Vprobe_inv value="dc 0 ac 0"}
 N 2100 3390 2100 3370 {lab=inv_fwd}
 C {devices/lab_pin.sym} 2100 3370 0 1 {name=l72 lab=inv_fwd}
@@ -382,11 +382,11 @@ N 400 3840 380 3840 {lab=ngate}
 C {devices/lab_pin.sym} 380 3840 0 0 {name=l78 lab=ngate}
 N 440 3840 500 3840 {lab=vss}
 C {devices/lab_pin.sym} 500 3840 0 1 {name=l79 lab=vss}
-T {28 uA, slews pb_inv and its gate filters fast} 380 3920 0 0 0.25 0.25 {}
+T {22 uA, slews pb_inv and its gate filters fast} 380 3920 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 3840 0 0 {name=inv_in_replica
-L=1
-W=4
-nf=1
+L=4
+W=16
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -406,9 +406,9 @@ C {devices/lab_pin.sym} 800 3840 0 0 {name=l82 lab=inv_fwd}
 N 860 3840 920 3840 {lab=vss}
 C {devices/lab_pin.sym} 920 3840 0 1 {name=l83 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 3840 0 0 {name=inv_in_target
-L=1
-W=4
-nf=1
+L=4
+W=16
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -428,9 +428,9 @@ C {devices/lab_pin.sym} 1220 3840 0 0 {name=l86 lab=inv_target}
 N 1280 3840 1340 3840 {lab=vss}
 C {devices/lab_pin.sym} 1340 3840 0 1 {name=l87 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 3840 0 0 {name=inv_load
-L=1
-W=4
-nf=1
+L=2
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -450,9 +450,9 @@ C {devices/lab_pin.sym} 1640 3840 0 0 {name=l90 lab=inv_mirror}
 N 1700 3840 1760 3840 {lab=vdd}
 C {devices/lab_pin.sym} 1760 3840 0 1 {name=l91 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 3840 0 0 {name=inv_out
-L=1
-W=4
-nf=1
+L=2
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -479,9 +479,9 @@ C {devices/lab_pin.sym} 0 4310 0 1 {name=l97 lab=vdd}
 T {dominant pole of the inverter loop} -40 4340 0 0 0.25 0.25 {}
 T {FLOOR OF THE LOOP OUTPUTS} -60 5100 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 5260 0 0 {name=floor_source
-L=1
-W=5
-nf=1
+L=4
+W=20
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -500,7 +500,7 @@ N -20 5260 -40 5260 {lab=pgate}
 C {devices/lab_pin.sym} -40 5260 0 0 {name=l100 lab=pgate}
 N 20 5260 80 5260 {lab=vdd}
 C {devices/lab_pin.sym} 80 5260 0 1 {name=l101 lab=vdd}
-T {one finger, 4.7 uA} -40 5340 0 0 0.25 0.25 {}
+T {four fingers at L = 4 um, 4.7 uA} -40 5340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 5260 0 0 {name=floor_top
 L=1
 W=4
@@ -1189,9 +1189,9 @@ C {devices/lab_pin.sym} 920 11460 0 1 {name=l354 lab=vdd}
 T {one cascode finger on vcasp, same V_SD as the stage} 800 11540 0 0 0.25 0.25 {}
 T {CASCODE GATES} -60 12300 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 12460 0 0 {name=casn_source
-L=1
-W=20
-nf=4
+L=4
+W=77.5
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1210,7 +1210,7 @@ N -20 12460 -40 12460 {lab=pgate}
 C {devices/lab_pin.sym} -40 12460 0 0 {name=l357 lab=pgate}
 N 20 12460 80 12460 {lab=vdd}
 C {devices/lab_pin.sym} 80 12460 0 1 {name=l358 lab=vdd}
-T {four fingers, 19 uA} -40 12540 0 0 0.25 0.25 {}
+T {16 fingers at L = 4 um, 18 uA} -40 12540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 12460 0 0 {name=casn_replica
 L=0.15
 W=1.44
