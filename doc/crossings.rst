@@ -59,7 +59,7 @@ below. A second boost that acts from above mended it (start-up attempt 6).
 Figures
 -------
 
-``make crossings`` on the drawn core at commit 012637b (ac, noise, dc, loops,
+``make crossings`` on the drawn core at commit b8d286c (ac, noise, dc, loops,
 stability, function and supply_step benches at each crossing, and the burst
 bench at each crossing with vdd at 1.62 and 1.98 V, as its row runs it; the
 core from its extraction):
@@ -73,91 +73,92 @@ core from its extraction):
      - slow_low_passives
      - ff_hot_high_passives
    * - gm, mS
-     - 36.26
-     - 33.77
-     - 36.63
-     - 33.97
+     - 35.63
+     - 33.60
+     - 36.14
+     - 33.38
    * - worst S11, dB
-     - -15.30
-     - -15.78
-     - -17.56
-     - -11.44
+     - -15.13
+     - -15.72
+     - -17.55
+     - -11.27
    * - worst NF, dB
-     - 2.06
-     - 3.15
-     - 2.11
-     - 3.10
+     - 2.09
+     - 3.16
+     - 2.13
+     - 3.13
    * - smallest V_DS - V_DSAT, mV
-     - 114.7
-     - 101.6
-     - 102.6
-     - 232.2
+     - 120.7
+     - 99.9
+     - 108.8
+     - 238.4
    * - output level error, mV
-     - 9.39
-     - 11.90
-     - 9.92
-     - 1.52
+     - 8.91
+     - 11.44
+     - 9.44
+     - 1.09
    * - loop a margin, deg
-     - 54.7
-     - 102.0
-     - 53.1
-     - 100.3
+     - 54.0
+     - 101.4
+     - 52.5
+     - 99.5
    * - loop b margin, deg
-     - 52.6
-     - 100.3
      - 50.3
-     - 100.4
+     - 100.1
+     - 47.6
+     - 100.1
    * - inverter loop margin, deg
-     - 105.1
-     - 105.5
-     - 105.9
-     - 103.5
+     - 80.7
+     - 79.4
+     - 78.3
+     - 83.6
    * - beta multiplier loop gain
      - 0.363
-     - 0.346
-     - 0.365
-     - 0.335
+     - 0.347
+     - 0.366
+     - 0.337
    * - Rf loop margin from Z_in, deg
-     - 59.5
-     - 60.5
-     - 59.8
      - 59.4
+     - 60.4
+     - 59.7
+     - 59.3
    * - smallest Re(Z_in), ohm
+     - 0.373
      - 0.375
-     - 0.376
-     - 0.389
-     - 0.358
+     - 0.387
+     - 0.357
    * - start-up, slower of ramp and held, us
-     - 4.91
-     - 3.55
-     - 3.84
-     - 6.01
+     - 4.37
+     - 3.53
+     - 3.52
+     - 5.75
    * - settling after the supply step, us
-     - 2.70
-     - 2.82
-     - 2.08
-     - 4.77
+     - 2.75
+     - 2.75
+     - 2.11
+     - 4.64
    * - settling after the burst at 1.62 V, us
-     - 1.72
-     - 0.80
-     - 1.43
-     - 1.44
+     - 1.74
+     - 0.82
+     - 1.46
+     - 1.49
    * - settling after the burst at 1.98 V, us
-     - 1.95
-     - 1.63
-     - 1.64
-     - 2.93
+     - 1.92
+     - 1.59
+     - 1.62
+     - 2.85
 
-The output loops lost about 5 degrees at the slow crossings against the
-previous core (55.4 degrees for loop b at ``slow_low_passives``, commit
-4bfa37e), because gmB's mirror ratio went from 1/220 to 1/200 with ten
-units and gmA's PMOS grew. They keep at least 50.3 degrees, above the 45
-degree row.
+The output loops have their least margin at the slow crossings. Loop b
+keeps 47.6 degrees at ``slow_low_passives``, against 50.3 degrees at commit
+dacdaaa, above the 45 degree row. There the inverter current loop sized
+against mismatch leaves gmB 3 % less current (5.11 against 5.28 mA), and
+loop b's gain at 1 kHz is 0.6 dB higher, with its crossover at 1.73 against
+1.70 MHz (``signoff sim diagnostics/lna_diag.toml dc loops --corner
+slow_low_passives`` on both commits).
 
 The output level error rose from about 6 mV to 12 mV at worst when the slew
 boosts gave way to a linear amplifier (design failures, "Level error from
-the amplifier's linear range" and the note after it). The loops keep at
-least 55.4 degrees at ``slow_low_passives``.
+the amplifier's linear range" and the note after it).
 
 On the schematic, before the core was drawn, the same run read S11 of
 -12.5 dB and gm of 35.5 mS at ``ff_hot_high_passives``, and the ``function``
@@ -170,7 +171,7 @@ aim: the constant-gm bias gives less current there than at ``ff_hot`` (5.7
 against 7.8 mA in gmB), and the gm2 null of the fast devices needs more.
 
 Every figure meets its row at every crossing. S11 at
-``ff_hot_high_passives`` keeps 3.44 dB (0.71 dB on the previous core).
+``ff_hot_high_passives`` keeps 3.27 dB.
 
 The ends of the supply and temperature ranges at every process corner are
 sign-off rows now (``startup_range``, ``startup_held_range``, the loop

@@ -292,16 +292,20 @@ runs in moderate inversion at 9.4 uA at tt, so its current follows roughly
 T/R. Its start-up device lets go once the reference passes about half its
 final current.
 
-The inverter current is held by a loop. A replica of two inverter PMOS
+The inverter current is held by a loop. A replica of eight inverter PMOS
 fingers at the inverter's own V_SD is compared with a target current made of
 a PTAT share from the beta multiplier and a V_GS/R share, which flattens it
-over temperature, and an error amplifier drives ``pb_inv``. The inverter
-carries 2.29 mA at tt, 1.88 mA at ``ss_cold``, 2.94 mA at ``ff_hot``,
-2.16 mA at ``sf_hot``, 2.56 mA at ``fs_cold`` and 2.15 mA at
-``ff_hot_high_passives`` (sim, dc bench operating point). Transconductance
-then stays between 35.01 mS (``sf_hot``) and 38.95 mS (``fs_cold``) over
-the six corners on the schematic (``make extraction-compare`` on commit
-012637b).
+over temperature, and an error amplifier drives ``pb_inv``. Every stage
+current follows the inverter current, so the mismatch of this loop sets the
+spread of the supply power. The replica is 40 um for that reason and carries
+234 uA, and the target and replica diodes, the error pair and the PMOS
+mirrors on ``pgate`` run at L = 4 um, the pair's load at L = 2 um. The
+inverter carries 2.26 mA at tt, 1.84 mA at ``ss_cold``,
+2.94 mA at ``ff_hot``, 2.10 mA at ``sf_hot``, 2.58 mA at ``fs_cold`` and
+2.12 mA at ``ff_hot_high_passives`` (``dc`` bench operating point in the
+sign-off runs of commit b8d286c). Transconductance then stays between
+33.12 mS (``sf_hot``) and 38.45 mS (``fs_cold``) over the six corners on the
+drawn core (same runs).
 
 Each output loop senses its stage output through the 50 kohm sense resistor
 and a 0.8 pF filter capacitor, compares it with ``vset`` (vdd/2 from a
@@ -327,11 +331,10 @@ analysis but the loops bench's AC runs.
 Supply and power
 ----------------
 
-The whole IP draws 14.80 mW at tt (sign-off, ``function``), of which the
-bias takes about 0.26 mA. The previous core drew 14.68 mW (sign-off), and
-over ten mismatch samples at tt its power spread from 13.4 to 15.2 mW
-(``--samples 10``), mostly through the inverter replica's mismatch. The power
-limit is judged at the nominal tt point only.
+The whole IP draws 14.69 mW at tt, of which the bias takes about 0.44 mA,
+and 13.65 to 15.62 mW over the 30 mismatch samples of the ``power_mismatch``
+row, with a standard deviation of 0.39 mW (sign-off runs of commit b8d286c,
+``function``).
 
 Start-up
 --------
@@ -341,10 +344,10 @@ with vdd already up and every bias node held off. ``startup_us`` is the
 slower of the two, each timed from vdd at 90 percent until the supply current
 is within 2 percent and ``ip`` and ``in`` within 50 mV of their settled
 values, and ``startup_held_us`` is the held start alone. The held start is
-the slower one at every corner, 6.08 us at worst (``ss_cold``), and 7.02 us
-at worst at the ends of the supply and temperature ranges
+the slower one at every corner, 5.75 us at worst (``ff_hot_high_passives``),
+and 6.49 us at worst at the ends of the supply and temperature ranges
 (``ff_hot_high_passives`` at 1.62 V and -30 C), in the sign-off runs of
-commit 73605ef. The
+commit b8d286c. The
 first 2 us go to recharging ``rfin`` and the 100 pF DC block through the
 inverter and Rf, and the rest to the output loops.
 

@@ -370,3 +370,10 @@ at chip level) wait for the next change of the model.
      - The design notes take their figures from the named sign-off run and
        say what ``startup_us`` holds.
      - ``doc/design.rst``
+   * - P-1
+     - Found later: supply power reached 16.96 mW over 30 samples at tt,
+       because the inverter loop's small replica and pair set every stage
+       current.
+     - minor
+     - Eight-finger replica, loop devices at L = 4 um.
+     - ``power_mismatch``

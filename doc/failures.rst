@@ -432,3 +432,21 @@ model read 28.8 mS at ``sf_hot`` and 29.0 mS at ``ff_hot_high_passives``.
 The fault now draws 62.5 um, a slip of the same digit, and every corner of
 the model bench reads a value under 30 mS (21.87 to 26.78 mS in the CI run
 of commit ee69755).
+
+Supply power over mismatch
+--------------------------
+
+The ``power_mismatch`` row (30 samples at tt) read 16.96 mW at sample 28 on
+commit dacdaaa, against 14.80 mW nominal and the 16 mW limit. Every stage
+current follows the inverter current. The bias sets it from a replica of two
+inverter PMOS fingers compared with a target current in an error amplifier
+of 4 um devices, and the gmA and gmB NMOS rest at the inverter's V_GS, so a
+few millivolts of mismatch in that loop moved all three stages together. A
+linear fit of the power to every device's threshold draw over 200 scratch
+operating points put 0.50 of the 0.76 mW standard deviation on the replica
+and most of the rest on the loop's small devices and the PMOS mirror diode
+of the beta multiplier.
+
+The replica is now eight fingers, and the loop's diodes, pair and PMOS
+mirrors run at L = 4 um (power attempt 1). The same row reads 13.65 to
+15.62 mW in the sign-off runs of commit b8d286c.

@@ -86,8 +86,8 @@ injection. Output loops a and b and the inverter current loop must keep
 multiplier is a positive feedback loop, whose gain at the operating point
 must stay below 1.
 
-The figures below come from ``signoff sim signoff/lna.toml loops --corner C
---at vdd=1.62,1.98`` at commit 2983bf3, on the drawn core:
+The figures below come from the ``loops`` runs at both supply ends in the
+sign-off runs of commit b8d286c, on the drawn core:
 
 .. list-table::
    :header-rows: 1
@@ -98,67 +98,67 @@ The figures below come from ``signoff sim signoff/lna.toml loops --corner C
      - Inverter loop: margin
      - Beta multiplier gain
    * - tt, 1.62 V
-     - 72.6 deg, 832 kHz
-     - 82.5 deg, 698 kHz
-     - 104.9 deg
-     - 0.352
+     - 69.7 deg, 884 kHz
+     - 81.0 deg, 754 kHz
+     - 81.2 deg
+     - 0.353
    * - tt, 1.98 V
-     - 71.5 deg, 798 kHz
-     - 79.7 deg, 699 kHz
-     - 103.4 deg
-     - 0.345
+     - 69.4 deg, 838 kHz
+     - 78.1 deg, 750 kHz
+     - 80.6 deg
+     - 0.347
    * - ss_cold, 1.62 V
-     - 57.7 deg, 768 kHz
-     - 58.1 deg, 933 kHz
-     - 104.7 deg
+     - 55.1 deg, 806 kHz
+     - 52.0 deg, 1015 kHz
+     - 83.0 deg
      - 0.361
    * - ss_cold, 1.98 V
-     - 57.7 deg, 727 kHz
-     - 57.3 deg, 883 kHz
-     - 103.2 deg
-     - 0.352
+     - 55.8 deg, 754 kHz
+     - 52.7 deg, 949 kHz
+     - 82.5 deg
+     - 0.353
    * - ff_hot, 1.62 V
-     - 102.3 deg, 597 kHz
-     - 99.3 deg, 369 kHz
-     - 105.4 deg
-     - 0.346
+     - 101.4 deg, 640 kHz
+     - 100.1 deg, 380 kHz
+     - 79.4 deg
+     - 0.347
    * - ff_hot, 1.98 V
-     - 98.1 deg, 617 kHz
-     - 97.5 deg, 393 kHz
-     - 103.8 deg
-     - 0.340
-   * - sf_hot, 1.62 V
-     - 76.7 deg, 598 kHz
-     - 86.1 deg, 473 kHz
-     - 105.3 deg
+     - 97.2 deg, 651 kHz
+     - 98.2 deg, 409 kHz
+     - 78.2 deg
      - 0.342
+   * - sf_hot, 1.62 V
+     - 74.1 deg, 633 kHz
+     - 84.8 deg, 509 kHz
+     - 84.5 deg
+     - 0.343
    * - sf_hot, 1.98 V
-     - 73.2 deg, 605 kHz
-     - 81.9 deg, 516 kHz
-     - 103.9 deg
-     - 0.336
+     - 71.1 deg, 631 kHz
+     - 80.1 deg, 555 kHz
+     - 83.8 deg
+     - 0.338
    * - fs_cold, 1.62 V
-     - 68.8 deg, 1250 kHz
-     - 81.3 deg, 1060 kHz
-     - 104.8 deg
-     - 0.364
+     - 65.3 deg, 1332 kHz
+     - 78.8 deg, 1171 kHz
+     - 78.2 deg
+     - 0.365
    * - fs_cold, 1.98 V
-     - 70.7 deg, 1060 kHz
-     - 78.4 deg, 932 kHz
-     - 103.2 deg
-     - 0.355
+     - 68.6 deg, 1118 kHz
+     - 77.3 deg, 999 kHz
+     - 77.5 deg
+     - 0.356
    * - ff_hot_high_passives, 1.62 V
-     - 102.9 deg, 338 kHz
-     - 100.5 deg, 215 kHz
-     - 104.6 deg
-     - 0.341
+     - 102.3 deg, 361 kHz
+     - 101.2 deg, 222 kHz
+     - 84.5 deg
+     - 0.342
    * - ff_hot_high_passives, 1.98 V
-     - 100.3 deg, 349 kHz
-     - 99.5 deg, 226 kHz
-     - 103.5 deg
-     - 0.334
+     - 99.5 deg, 366 kHz
+     - 100.1 deg, 235 kHz
+     - 83.6 deg
+     - 0.337
 
-The output loops cross over between 0.22 and 1.25 MHz. The crossover moves
+The output loops cross over between 0.22 and 1.33 MHz. The crossover moves
 with the output resistance of the stages, which falls at fast corners and
 high temperature, and with the two res_high_po of each loop (the amplifier's
 degeneration and the trim sink's), so it is lowest with fast transistors
@@ -182,7 +182,7 @@ in the loop are the stage leaving saturation when ``ip`` or ``in`` nears a
 rail, the trim sink turning off and the floor on the amplifier output. Each
 of them can only lower the gain around the loop below its small-signal value,
 never raise it. The loops are not conditionally stable: over every
-frequency where the loop gain is at least 1, the phase stays at least 57
+frequency where the loop gain is at least 1, the phase stays at least 52
 degrees above -180 degrees in every run of the table above (read from the
 same runs' loop gain). A lower gain therefore moves the crossover down to
 where the phase lies further from -180 degrees, and no amplitude exists at
@@ -197,8 +197,8 @@ The runs that show it, on the drawn core:
   In the 48 scratch runs of start-up attempt 10 every run settled, the
   slowest in 7.04 us.
 - A supply step from 1.62 to 1.98 V and back with 100 ns edges (row
-  ``supply_step_settle``, bench ``supply_step``): 2.24 to 4.84 us over the
-  six corners at commit 2983bf3.
+  ``supply_step_settle``, bench ``supply_step``): 2.15 to 4.64 us over the
+  six corners in the sign-off runs of commit b8d286c.
 - A 1 us, 0 dBm burst at 699 MHz at both supply ends (row
   ``burst_settle``, bench ``burst``).
 

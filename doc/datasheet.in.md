@@ -21,7 +21,7 @@ Each figure in the text names its source:
 | Source | Run | Netlist |
 |---|---|---|
 | sign-off | the sign-off runs named under Sign-off results, from which every table there is generated | core extracted, bias and decoupling from schematics |
-| pad sweep | `make pad-allowance` on commit 542106d | as sign-off |
+| pad sweep | `make pad-allowance` on commit b8d286c | as sign-off |
 | two-tone | `make two-tone`, recorded in `doc/linearity.rst` at commit 012637b | as sign-off |
 | blocker records | `make model-records`, recorded in `doc/blockers.rst` | model, with transistor points as sign-off |
 | design notes | `.ac` at tt in `doc/design.rst`, commit 58e2423 | schematic |
@@ -48,15 +48,15 @@ bottom edge, mirror-symmetric about the centre line.
 
 ## DC interface
 
-`rfin` sits at the inverter's own operating point, 0.874 V at tt and 0.82 to
+`rfin` sits at the inverter's own operating point, 0.871 V at tt and 0.81 to
 0.93 V over the corners (pad sweep). It must be driven through a DC block,
 because a DC path at the input would move the bias of every stage. The
 benches use 100 pF.
 
 The outputs are AC-coupled inside the IP, so no DC flows into the mixer
 switches or the TIA whatever the mismatch. Each stage output is held at
-vdd/2 by its own loop in `lna_bias`, within 10.3 mV at every corner and
-30.1 mV over ten mismatch samples at tt (sign-off). The DC level of `outp`
+vdd/2 by its own loop in `lna_bias`, within 9.2 mV at every corner and
+29.3 mV over ten mismatch samples at tt (sign-off). The DC level of `outp`
 and `outn` is set by the TIA alone.
 
 Every bench holds the TIA virtual ground at 0.6 V, loads each output with a
@@ -85,26 +85,25 @@ enable input, so the IP draws its current whenever vdd is up.
 
 - Start-up, from vdd at 90 % of a 10 us ramp until the supply current and
   both stage outputs have settled, or from vdd already up with every bias
-  node off, whichever is slower, takes at most 6.08 us at the corners
-  (ss_cold, the held start), at most 7.02 us at every process
+  node off, whichever is slower, takes at most 5.75 us at the corners
+  (ff_hot_high_passives, the held start), at most 6.49 us at every process
   corner with 1.62 and 1.98 V and -30 and 110 C (ff_hot_high_passives at
-  1.62 V and -30 C), and at most 4.57 us over ten mismatch samples at tt
+  1.62 V and -30 C), and at most 4.24 us over ten mismatch samples at tt
   (sign-off).
 - After a supply step from 1.62 to 1.98 V or back (100 ns edges) the supply
-  current and both stage outputs settle within 4.77 us, and after a 1 us,
+  current and both stage outputs settle within 4.64 us, and after a 1 us,
   0 dBm burst at 699 MHz both outputs are back within 50 mV of their level
-  within 2.93 us, at every corner (sign-off). The output loops hold no slew
+  within 2.85 us, at every corner (sign-off). The output loops hold no slew
   boost or threshold and settle without a limit cycle (`doc/stability.rst`).
-- gm moves by at most 1.65 dB over supply and temperature within one process
+- gm moves by at most 1.58 dB over supply and temperature within one process
   corner (ff_hot_high_passives, sign-off).
 
 ## Power
 
-The IP draws 14.80 mW at tt, 1.8 V and 27 C, bias included (sign-off, from a
-transient of the whole IP). Over ten mismatch samples at tt the design notes
-gave 13.4 to 15.2 mW on the schematic of an earlier core (commit bd2ca15),
-mostly through the inverter replica's mismatch. The specification's
-limit is 16 mW at tt.
+The IP draws 14.69 mW at tt, 1.8 V and 27 C, bias included, and 13.65 to
+15.62 mW over 30 mismatch samples at tt, with a standard deviation of
+0.39 mW (sign-off, from a transient of the whole IP). The specification's
+limit is 16 mW at tt, mismatch included.
 
 ## Sign-off results
 
@@ -131,43 +130,43 @@ cell simulated from the netlist that its `extracted` key names.
 The inverter and Rf set the real part of the input near 50 ohm. The IP's own
 capacitance lies in parallel, mostly the gmB gates and the parasitic
 capacitance of the PMOS gate nodes, which the coupling capacitors pass to the
-input. At 960 MHz (`make pad-allowance` on commit 012637b):
+input. At 960 MHz (pad sweep):
 
 | Corner | Input capacitance, pF | `rfin` DC, V |
 |---|---|---|
-| tt | 0.954 | 0.874 |
-| ss_cold | 1.078 | 0.883 |
-| ff_hot | 0.910 | 0.880 |
-| sf_hot | 1.159 | 0.819 |
-| fs_cold | 0.782 | 0.932 |
-| ff_hot_high_passives | 1.111 | 0.841 |
+| tt | 0.956 | 0.871 |
+| ss_cold | 1.080 | 0.880 |
+| ff_hot | 0.910 | 0.877 |
+| sf_hot | 1.162 | 0.815 |
+| fs_cold | 0.782 | 0.930 |
+| ff_hot_high_passives | 1.114 | 0.838 |
 
 The chip's pad and ESD structure add their capacitance in parallel. The pad
 sweep places a capacitor `c_pad` from `rfin` to vss beside the IP and reads
-the chip input. Worst over the six corners (S11 and gm at sf_hot, NF at
-ff_hot_high_passives, for every value):
+the chip input. Worst over the six corners (S11, gm and NF at sf_hot, for
+every value):
 
 | c_pad | S11, dB | gm, mS | NF, dB |
 |---|---|---|---|
-| 0 | -10.68 | 33.88 | 3.097 |
-| 50 fF | -10.51 | 33.85 | 3.117 |
-| 100 fF | -10.34 | 33.82 | 3.137 |
-| 125 fF | -10.26 | 33.80 | 3.148 |
-| 200 fF | -10.00 | 33.75 | 3.180 |
-| 0.5 pF | -9.04 | 33.51 | 3.318 |
-| 1 pF | -7.62 | 33.02 | 3.580 |
-| 2 pF | -5.48 | 31.73 | 4.199 |
+| 0 | -10.46 | 33.12 | 3.140 |
+| 50 fF | -10.30 | 33.09 | 3.160 |
+| 100 fF | -10.14 | 33.05 | 3.181 |
+| 125 fF | -10.05 | 33.04 | 3.192 |
+| 200 fF | -9.81 | 32.98 | 3.224 |
+| 0.5 pF | -8.87 | 32.75 | 3.365 |
+| 1 pF | -7.49 | 32.26 | 3.631 |
+| 2 pF | -5.39 | 30.98 | 4.257 |
 
 **The pad and ESD structure may add at most 0.5 pF at `rfin`.** S11 at
-sf_hot sets this alone, at about 3 dB per pF. Up to about 0.35 pF the IP
+sf_hot sets this alone, at about 3 dB per pF. Up to about 0.3 pF the IP
 keeps its own 1.5 dB of S11 margin. gm stays above 30 mS up to 2 pF, and NF
 passes 4 dB between 1 and 2 pF. The sweep models the pad as a lossless
 linear capacitor, so the resistance and junction nonlinearity of the real
 ESD structure must be checked on the chip.
 
 The allowance holds for nominal devices. Over ten mismatch samples at
-sf_hot the IP alone reads -10.79 to -10.38 dB (row `s11_mismatch_sf_hot`,
-sign-off), so mismatch takes about 0.3 dB of the margin.
+sf_hot the IP alone reads -10.53 to -10.29 dB (row `s11_mismatch_sf_hot`,
+sign-off), so mismatch takes about 0.2 dB of the margin.
 
 With `rfin` open the Rf loop keeps at least 59.1 degrees of phase margin, and
 the real part of the input impedance stays positive from 10 MHz to 20 GHz
@@ -186,8 +185,8 @@ the kit's nfet_01v8 model steps the terminal capacitance of each switch by
 at commit 360d76a, 0.6 V common mode, five corners). The step adds a
 second harmonic that grows with the tone amplitude rather than its square,
 and the charge partition plays no part in it. On the drawn core the `iip2`
-bench reads -3.21 dBm (ss_cold) to +10.83 dBm (fs_cold), with the harmonic
-rising 1.7 to 13.0 dB per 6 dB over its two steps, outside the window at
+bench reads -3.38 dBm (ss_cold) to +10.60 dBm (fs_cold), with the harmonic
+rising 1.9 to 12.0 dB per 6 dB over its two steps, outside the window at
 every corner (sign-off). On the schematic no
 set of levels gave a square law at every corner. The `iip2` and
 `iip2_mismatch` rows are therefore missed and stay open
@@ -195,8 +194,8 @@ set of levels gave a square law at every corner. The `iip2` and
 
 The `iip2_diag` rows stand in for them. They run the same tones through the
 drawn core with each switch held off V_DS = 0 by about 1.7 mA of DC from the
-bench, and every run passes the square-law check. They read +15.26 dBm at tt
-and +11.73 dBm at worst (ff_hot_high_passives), and +15.06 dBm at worst over
+bench, and every run passes the square-law check. They read +16.22 dBm at tt
+and +10.98 dBm at worst (ff_hot_high_passives), and +15.63 dBm at worst over
 six mismatch samples at each of tt, sf_hot and fs_cold (sign-off), against
 the +10 dBm limit.
 
@@ -216,7 +215,7 @@ below it.
 ### IIP3
 
 IIP3 from a two-tone transient at tt, with Tx at 699 MHz (-26 dBm) and the
-blocker at 714 MHz (-30 dBm), is -8.89 dBm against the specification's
+blocker at 714 MHz (-30 dBm), is -8.72 dBm against the specification's
 stretch goal of -10 dBm (sign-off). The iip3 deck analyses a window that
 starts 27 ns after the tones, and a blocker deck that waits 1 us for the
 bias moved IIP3 by up to 0.35 dB at similar levels (blocker records), so
@@ -294,11 +293,11 @@ gm2 null (Section 4.1.4).
 | Figure | Thesis, Table 6.3 (Section 6.2.1) | This IP, tt | This IP, worst corner |
 |---|---|---|---|
 | Supply | 1 V | 1.8 V | 1.62 to 1.98 V |
-| Supply current or power | 9.3 mA at 1 V | 14.80 mW | |
-| S11 | -13.3 dB at 1 GHz | -15.16 dB | -10.68 dB |
-| NF | 1.62 dB at 1 GHz | 2.44 dB | 3.10 dB |
+| Supply current or power | 9.3 mA at 1 V | 14.69 mW | |
+| S11 | -13.3 dB at 1 GHz | -14.99 dB | -10.46 dB |
+| NF | 1.62 dB at 1 GHz | 2.46 dB | 3.14 dB |
 | IIP2, two tones | +16.2 dBm | +23.0 dBm | +15.2 dBm (ss_cold, the only other corner run) |
-| IIP3 | -4.3 dBm | -8.89 dBm | |
+| IIP3 | -4.3 dBm | -8.72 dBm | |
 | Gain control | 0, -6 and -12 dB | none | |
 
 This IP's figures come from the sign-off and the two-tone run. The thesis
@@ -316,7 +315,7 @@ near 8.5 to 9 on the schematic (`doc/design_review.rst`, R4-3).
 
 Four devices must fit in 1.62 V at -30 C. With each stage output held at
 vdd/2, each half of the stack has about 0.81 V. The smallest V_DS - V_DSAT
-of any stack device is 123.5 mV at ss_cold and 101.6 mV at ff, 110 C and
+of any stack device is 126.6 mV at sf_hot and 99.9 mV at ff, 110 C and
 1.62 V, against our own limit of 50 mV (sign-off).
 
 The cascode gates `vcasn` and `vcasp` come from replicas at the stack's own
@@ -364,7 +363,7 @@ Rf/Rs - 1 for balanced outputs, accepting less cancellation (Section 4.1.3).
 We keep the cancelling ratio and accept unbalanced outputs. A ratio below
 1 + Rf/Rs would trade noise for gm, because gmA's current is worth about
 |Av| times as much as gmB's while the inverter's noise and second-order
-distortion no longer cancel. The worst corner gives 33.88 mS against 30 mS
+distortion no longer cancel. The worst corner gives 33.12 mS against 30 mS
 (sign-off), so we did not need the trade.
 
 ### Output coupling and DC loops
@@ -375,8 +374,8 @@ Here each stage output reaches its switch through 20 pF of MIM, and an
 output loop per stage senses the output through 50 kohm and sets the
 stage's PMOS mirror to hold it at vdd/2. Replica bias legs, tried first, let
 179 to 518 uA of DC reach the TIA over five mismatch samples at tt on the
-first cut's schematic (`doc/design_review.rst`, R3-1). The output loops keep at least 54.1 degrees
-of phase margin at both supply ends (loop b at ss_cold and 1.98 V,
+first cut's schematic (`doc/design_review.rst`, R3-1). The output loops keep at least 52.0 degrees
+of phase margin at both supply ends (loop b at ss_cold and 1.62 V,
 sign-off). Their amplifiers are linear over about 1.3 V of error and need no
 slew help, because the switched slew boosts of an earlier version held limit
 cycles of up to 1.1 V at 1.98 V.
