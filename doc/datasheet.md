@@ -62,6 +62,9 @@ and `outn` is set by the TIA alone.
 
 Every bench holds the TIA virtual ground at 0.6 V, loads each output with a
 kit resistor of about 25 ohm to it, and holds `lop` and `lon` at vdd. The
+specified figures hold with each output loaded by at most 25 ohm to the
+virtual ground. A higher TIA input resistance lowers gm, and with 50 ohm on
+each side gm falls below the specification's 30 mS at sf_hot. The
 800 um switches are sized for 4.1 ohm at ss_cold, where body effect leaves
 them about 0.14 V of overdrive. A higher TIA common mode or a lower LO high
 level raises their resistance and their distortion.
@@ -269,7 +272,10 @@ the same run (two-tone).
 | ss_cold, for information | -71.2 | +15.2 | +19.0 |
 
 At tt the two-tone figure lies 7.7 dB above the fit, and at ss_cold 3.7 dB
-below it.
+below it. These figures hold with vdd fed through 1 ohm, as in every bench.
+The IP's own even-order supply current at the Tx - blocker beat (729 MHz)
+reaches the outputs through the impedance that feeds vdd and sets much of
+the IM2, so a chip whose supply is softer at 729 MHz reads a lower IIP2.
 
 ### IIP3
 
@@ -296,8 +302,8 @@ figures, tt and ss_cold; `make model-records` was not rerun on this core):
 
 Each cell gives tt first, then ss_cold. IM2 rises faster than a square law
 under a strong blocker, so at ss_cold the IIP2 falls below +10 dBm for
-blockers above about -30 dBm, although the specification's single-tone
-figure is met. The transistor IIP2 figures are still settling at the end of
+blockers above about -30 dBm. The single-tone `iip2` row is missed as well
+(see IIP2 above). The transistor IIP2 figures are still settling at the end of
 the run and read about 0.8 dB high. The real-number model follows
 compression, desense and IIP3 up to a -30 dBm blocker and overstates the
 first two above it, which is the safe side, but its IIP2 does not fall with
